@@ -1,0 +1,107 @@
+* caystack bias: constant-gm reference with start-up and four switched current legs
+.subckt pa_bias EN_REF EN_HP EN_LP DET_EN IB_DRV IB_MAIN IB_BYP IB_DET VDDL VSS
+
+* reference enable complement
+xp_ref_inv en_ref_n EN_REF VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_ref_inv en_ref_n EN_REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* leg enables
+* Each leg also needs EN_REF high. The NAND output clamps the leg's pin and its complement
+* closes the leg's switch, so a leg is off whichever of its two enables is low.
+* minimum nfets; pfets at 0.25 um, as the off leakage of a 0.15 um pfet would set the
+* OFF current at ff_hot
+xp_hp_nand_a hp_off EN_REF VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_hp_nand_b hp_off EN_HP VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_hp_nand_a hp_off EN_REF hp_mid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_hp_nand_b hp_mid EN_HP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_hp_inv hp_on hp_off VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_hp_inv hp_on hp_off VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+xp_lp_nand_a lp_off EN_REF VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_lp_nand_b lp_off EN_LP VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_lp_nand_a lp_off EN_REF lp_mid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_lp_nand_b lp_mid EN_LP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_lp_inv lp_on lp_off VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_lp_inv lp_on lp_off VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+xp_det_nand_a det_off EN_REF VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_det_nand_b det_off DET_EN VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_det_nand_a det_off EN_REF det_mid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_det_nand_b det_mid DET_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_det_inv det_on det_off VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_det_inv det_on det_off VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* constant-gm core
+* Every nfet that carries a copy of the reference is a self-cascoded pair with one gate: the
+* top device, eight times the bottom's W/L, holds the bottom's drain nearly still. The gm pair
+* then keeps its ratio at 1.6 V, where its drain sits only a few tenths above VSS.
+* 4 um fingers throughout, K = 4 between the two sides
+xn_diode_bottom diode_mid nbias VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xn_diode_top nbias nbias diode_mid VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28
+xn_gm_bottom gm_mid nbias rtop VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
+xn_gm_top pgate nbias gm_mid VSS sky130_fd_pr__nfet_01v8 w=256 l=1 nf=64 ad=74.24 as=74.24 pd=549.12 ps=549.12
+* length sets the 20 uA reference at tt
+xr_gm rtop VSS VSS sky130_fd_pr__res_high_po w=1.41 l=15.8
+* wide 2 um pfets: low VSG leaves the gm pair its headroom at ss_cold
+xp_mirror nbias pgate VDDL VDDL sky130_fd_pr__pfet_01v8 w=60 l=2 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
+xp_diode pgate pgate VDDL VDDL sky130_fd_pr__pfet_01v8 w=60 l=2 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
+
+* power-down
+* small switches, idle while running
+xp_park pgate EN_REF VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn_park nbias en_ref_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* start-up
+* The weak pfet lifts kick whenever nbias is too low for the sense nfet to hold it down, and
+* kick then drags pgate low so that the mirror forces current into the core. This acts at DC,
+* so no supply ramp can leave the core at zero current. Running, it costs only the weak
+* pfet's current.
+* 0.42/20 pull-up, far weaker than the 4/0.5 sense nfet at the running nbias
+xp_kick kick en_ref_n VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn_sense kick nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_kick_park kick en_ref_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn_kick pgate kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* main leg
+* The switch sits in the drain, under the leg's pfet diode, so that it puts no drop under the
+* copy's source; the diode voltage alone gives it enough gate drive.
+* 10 uA unit copy, 1:5 long-L pfet mirror
+xn_main_bottom main_mid nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_main_top main_drain nbias main_mid VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
+xn_main_switch main_gate hp_on main_drain VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp_main_diode main_gate main_gate VDDL VDDL sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xp_main_out IB_MAIN main_gate VDDL VDDL sky130_fd_pr__pfet_01v8 w=50 l=2 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
+* off: diode parked at VDDL, pin clamped
+xp_main_park main_gate hp_on VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn_main_clamp IB_MAIN hp_off VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* driver leg
+* 10 uA unit copy, 1:4 mirror
+xn_drive_bottom drive_mid nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_drive_top drive_drain nbias drive_mid VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
+xn_drive_switch drive_gate hp_on drive_drain VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp_drive_diode drive_gate drive_gate VDDL VDDL sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xp_drive_out IB_DRV drive_gate VDDL VDDL sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+xp_drive_park drive_gate hp_on VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn_drive_clamp IB_DRV hp_off VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bypass leg
+* 10 uA unit copy, 1:2 mirror
+xn_bypass_bottom bypass_mid nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_bypass_top bypass_drain nbias bypass_mid VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
+xn_bypass_switch bypass_gate lp_on bypass_drain VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp_bypass_diode bypass_gate bypass_gate VDDL VDDL sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xp_bypass_out IB_BYP bypass_gate VDDL VDDL sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xp_bypass_park bypass_gate lp_on VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn_bypass_clamp IB_BYP lp_off VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* detector leg
+* 10 uA unit copy, 1:1 mirror
+xn_detect_bottom detect_mid nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_detect_top detect_drain nbias detect_mid VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
+xn_detect_switch detect_gate det_on detect_drain VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp_detect_diode detect_gate detect_gate VDDL VDDL sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xp_detect_out IB_DET detect_gate VDDL VDDL sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xp_detect_park detect_gate det_on VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn_detect_clamp IB_DET det_off VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends pa_bias

@@ -1,0 +1,95 @@
+# caystack
+
+caystack is a 900 MHz dual-mode power amplifier macro for a sub-GHz transceiver on SKY130. A
+two-stage stacked-FET path (a 2-stack driver and a 3-stack main stage of nfet_01v8 in deep n-well
+pockets) carries the high-power mode (HP). In the low-power mode (LP) the signal bypasses that path
+entirely: a small 2-stack stage drives a high-impedance L-C-L-C network and a stacked series switch
+onto the same output. A self-test sequencer, an output detector and a latched comparator give a
+go/no-go test of the off, LP and HP states in production.
+
+```
+          +-- SPDT HP throw --> driver (2-stack) --> choke --> main (3-stack) --> 60 ohm L-match --+
+RFIN -----+                                                                                      +--> RFOUT
+          +-- SPDT LP throw --> step-up L --> bypass (2-stack) --> L-C-L-C --> S1 (3-stack series) -+     |
+                                                                                |                       |
+                                                                       S2 (2-stack shunt)  detector <---+
+MODE, TEST, CLK, RST_N --> pa_ctrl --> arms and bias enables      comparator (VTHP, VTHN) --> PASS, DONE
+```
+
+## Results at typical
+
+Schematic figures at tt (3.3 V, 1.8 V, 27 C), each from the named bench of `signoff run
+signoff/pa.toml`. The sign-off table with every corner is build/signoff/pa/spec/table.md after a
+run.
+
+RESULTS_TABLE
+
+## Blocks
+
+| Cell | What it holds |
+|---|---|
+| pa_spdt | input SPDT, one series and one shunt device per throw, local complements |
+| pa_driver | 2-stack driver on VDDM, shunt feedback for a resistive input, bias replica |
+| pa_main | 3-stack main stage on VDD, stack gate and Miller caps, bias replica |
+| pa_lpcore | bypass 2-stack on VDDM, S1 series arm (3-stack), S2 shunt arm (2-stack), arm drivers |
+| pa_bias | constant-gm reference with start-up and power-down, one current leg per mode |
+| pa_detector | capacitive tap at RFOUT, source-follower rectifier and matched replica |
+| pa_comparator | two equal input pairs, clocked latch and SR latch |
+| pa_bypass | parent: pa_lpcore with its input step-up inductor and L-C-L-C network |
+| pa_core | parent: all analog blocks, the chokes, the output match and the stack dividers |
+| pa_chip | parent: pa_core with pa_ctrl co-simulated and a kit buf_2 on every logic output |
+| pa_ctrl | SystemVerilog mode decode with an 8-clock break-before-make, and the self-test sequencer |
+
+Inductors are lumped, with a series resistor for Q = 30 at 900 MHz, and live in the parents.
+
+## Supplies and pins
+
+| Pin | Meaning |
+|---|---|
+| VDD | 3.3 V (3.0 to 3.6 V), main stage and its stack dividers |
+| VDDM | 1.8 V (1.60 to 1.95 V), driver and bypass stage |
+| VDDL | 1.8 V (1.60 to 1.95 V), bias, detector, comparator, logic, switch gates |
+| RFIN, RFOUT | 50 ohm ports |
+| MODE1, MODE0 | 00 off, 01 LP, 10 HP, 11 off |
+| TEST | a rising edge starts the self-test |
+| CLK, RST_N | 20 MHz clock, asynchronous active-low reset |
+| VTHP, VTHN | detector threshold, set by the tester |
+| PASS2..0, DONE | self-test result, valid while DONE is high |
+
+## Building and checking
+
+The project needs the tools of this machine's chip kind: ngspice 45 with its Icarus co-simulation
+library, Icarus Verilog, Python 3 with NumPy, scikit-rf and pytest, the SKY130 kit under
+`$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. Only a
+last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the list
+in signoff/pending, which the test command prints.
+
+| Command | What it does |
+|---|---|
+| `make check` | the test command: logic bench, measurement tests, then `signoff run signoff/pa.toml` |
+| `make typ` | gain, output P1dB and PAE of both modes at tt |
+| `make rtl` | compiles pa_ctrl for ngspice's d_cosim |
+| `make test-rtl`, `make test-py` | the logic bench in Icarus, the measurement tests |
+
+Run one bench at one corner while designing, for example
+`signoff sim signoff/pa.toml hp_sweep --corner ss_hot`. CI runs `.ci/run`, which installs the
+Python packages and calls `make check`.
+
+## Benches
+
+| Bench | Circuit | Prints |
+|---|---|---|
+| tone | pa_chip, -25 dBm, MODE off, LP, HP | hp_gain_db, lp_gain_db, min_gain_db, arm_overlap_ns |
+| hp_sweep, lp_sweep | pa_core, input power stepped | gain_db, p1db_dbm, pae_13dbm_pct or pae_3dbm_pct |
+| hp_stress | pa_core at each mode's P1dB drive | vds_peak_v, lp_vds_peak_v, switch_vgs_peak_v |
+| bypass_load | pa_core with and without pa_bypass | p1db_delta_db |
+| lp_idle | pa_chip in LP, no RF | current_ma |
+| sparams | pa_core, 0.1 to 3 GHz | hp_k_min, hp_delta_max, lp_k_min, lp_delta_max |
+| bias_startup | pa_bias with its loads | settle_us, the worse of power-up and re-enable |
+| selftest | pa_chip, TEST from HP and from off | pass_bits, detector voltages |
+| threshold | detector and comparator, RF stepped | threshold_error_db |
+
+The sweeps, stress, bypass and S-parameter benches hold each control pin with a kit buf_2 from a
+static level, because the logic does not act during them (see doc/design_review.rst). The model,
+its benches, the logic's reset test and flow, the drawn LP core and the planted faults are not
+built yet; signoff/pending lists them.
