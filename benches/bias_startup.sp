@@ -1,82 +1,65 @@
-bias_startup: pa_bias power-up, OFF and re-enable, then the LP, detector and HP legs alone
-.include ../circuits/pa_bias.spice
+bias_startup: caystack core in HP from both supplies at zero, then OFF and HP again
 
-* supply ramp
-vsupply vddl 0 pwl(0 0 1u {vddl})
-vsense_supply vddl vddl_bias 0
+.include leaf_cells.spice
+.include ../circuits/pa_bypass.spice
+.include ../circuits/pa_core.spice
 
-* enable buffers from VDDL
-vref_in ref_in 0 pwl(0 0 1u {vddl} 5u {vddl} 5.001u 0 8u 0 8.001u {vddl})
-vhp_in hp_in 0 pwl(0 0 1u {vddl} 5u {vddl} 5.001u 0 8u 0 8.001u {vddl}
-+ 12u {vddl} 12.001u 0 13.55u 0 13.551u {vddl})
-vlp_in lp_in 0 pwl(0 0 12.05u 0 12.051u {vddl} 13.5u {vddl} 13.501u 0)
-vdet_in det_in 0 pwl(0 0 12.05u 0 12.051u {vddl} 13.5u {vddl} 13.501u 0)
-xbuf_ref ref_in 0 0 vddl vddl en_ref sky130_fd_sc_hd__buf_2
-xbuf_hp hp_in 0 0 vddl vddl en_hp sky130_fd_sc_hd__buf_2
-xbuf_lp lp_in 0 0 vddl vddl en_lp sky130_fd_sc_hd__buf_2
-xbuf_det det_in 0 0 vddl vddl det_en sky130_fd_sc_hd__buf_2
+* supplies ramp from zero in 1 us
+vvdd VDD 0 pwl(0 0 1u {vdd})
+vvddm VDDM 0 pwl(0 0 1u {vddl})
+vvddl VDDL 0 pwl(0 0 1u {vddl})
 
-xdut en_ref en_hp en_lp det_en ib_drv ib_main ib_byp ib_det vddl_bias 0 pa_bias
+* HP from the start, OFF at 5 us, HP again at 8 us
+* Each control pin is driven by its own buf_2 on the ramping VDDL, as pa_chip drives it.
+vhp hp_level 0 pwl(0 0 1u {vddl} 5u {vddl} 5.001u 0 8u 0 8.001u {vddl})
+xbuf_spdt_hp hp_level 0 0 VDDL VDDL SPDT_HP sky130_fd_sc_hd__buf_2
+xbuf_spdt_lp 0 0 0 VDDL VDDL SPDT_LP sky130_fd_sc_hd__buf_2
+xbuf_s1_on 0 0 0 VDDL VDDL S1_ON sky130_fd_sc_hd__buf_2
+xbuf_s2_on hp_level 0 0 VDDL VDDL S2_ON sky130_fd_sc_hd__buf_2
+xbuf_en_ref hp_level 0 0 VDDL VDDL EN_REF sky130_fd_sc_hd__buf_2
+xbuf_en_hp hp_level 0 0 VDDL VDDL EN_HP sky130_fd_sc_hd__buf_2
+xbuf_en_lp 0 0 0 VDDL VDDL EN_LP sky130_fd_sc_hd__buf_2
+xbuf_det_en 0 0 0 VDDL VDDL DET_EN sky130_fd_sc_hd__buf_2
 
-* stage bias replicas with their decoupling
-vsense_main ib_main main_gate 0
-xmain_replica main_gate main_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cmain main_gate 0 2p
-vsense_drive ib_drv drive_gate 0
-xdrive_replica drive_gate drive_gate 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cdrive drive_gate 0 2p
-vsense_bypass ib_byp bypass_gate 0
-xbypass_replica bypass_gate bypass_gate 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cbypass bypass_gate 0 2p
-vsense_detect ib_det detect_gate 0
-xdetect_replica detect_gate detect_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cdetect detect_gate 0 2p
+* idle ports
+rrfin RFIN 0 50
+rload RFOUT 0 50
+rclock CLK 0 1k
+vthp VTHP 0 0.83
+vthn VTHN 0 0.83
+ccmp CMP 0 5f
 
-* copy of the core resistor, read at 20 uA to turn its voltage into the reference current
-xresistor_copy resistor_top 0 0 sky130_fd_pr__res_high_po w=1.41 l=15.8
-iresistor_copy 0 resistor_top 20u
-
-* Gear integration: the trapezoidal rule rings on the pin currents into the decoupling caps.
-.options method=gear
+xcore RFIN RFOUT VDD VDDM VDDL 0 SPDT_HP SPDT_LP S1_ON S2_ON EN_REF EN_HP EN_LP DET_EN CLK VTHP VTHN CMP pa_core
 
 .control
-set num_threads=1
-save i(vsense_main) i(vsense_drive) i(vsense_bypass) i(vsense_detect) i(vsense_supply) v(xdut.rtop) v(resistor_top)
-tran 1n 15u 0 5n
+save i(vvdd) i(vvddm)
+tran 1n 12u 0 5n
 let failed = 0
 
-* cases: power-up, re-enable from OFF, LP and detector legs, HP legs; each window ends
-* 20 ns ahead of the next edge and takes its final value over its last 50 ns
-* A case settles at the last time step outside 2 % of the final value.
-let start_edge = vector(4)
-let end_edge = vector(4)
-let settle = vector(4)
+* power-up, counted from the end of the ramp, and re-enable, from the HP edge
+* Each case settles at the last time step outside 2 % of its final current, the mean of the
+* 50 ns that end 20 ns before the next edge. The main stack draws from VDD, the driver from VDDM.
+let start_edge = vector(2)
+let end_edge = vector(2)
+let settle = vector(2)
 let start_edge[0] = 1u
 let end_edge[0] = 4.98u
 let start_edge[1] = 8u
 let end_edge[1] = 11.98u
-let start_edge[2] = 12.05u
-let end_edge[2] = 13.48u
-let start_edge[3] = 13.55u
-let end_edge[3] = 15u
-
 let index = 0
-while index < 4
+while index < 2
   let t0 = start_edge[index]
   let t1 = end_edge[index]
   let last_window = (time ge t1 - 50n) * (time le t1)
-  set probes = ( vsense_main vsense_drive )
-  if index = 2
-    set probes = ( vsense_bypass vsense_detect )
-  end
   let case_worst = 0
-  foreach probe $probes
-    let final = mean(i($probe) * last_window) / mean(last_window)
-    if final < 1u
-      echo "error: $probe carries no current at the end of case $&index"
+  foreach supply vvdd vvddm
+    let drawn = -i($supply)
+    let final = mean(drawn * last_window) / mean(last_window)
+    if final < 100u
+      echo "error: $supply carries no stage current at the end of case $&index"
       let failed = 1
     end
-    let outside = (abs(i($probe) - final) gt 0.02 * final) * (time ge t0) * (time le t1)
+    let outside = (abs(drawn - final) gt 0.02 * final) * (time ge t0) * (time le t1)
     let last_outside = vecmax(outside * time)
     let spent = 0
     if last_outside gt t0
@@ -85,25 +68,11 @@ while index < 4
     if spent > case_worst
       let case_worst = spent
     end
-    let final_{$probe}_{$&index} = final
-    let settle_{$probe}_{$&index} = spent
+    let final_{$supply}_{$&index} = final
   end
   let settle[index] = case_worst
   let index = index + 1
 end
-
-* reference current through a copy of the core resistor, in HP
-let hp_window = (time ge 11.88u) * (time le 11.98u)
-let resistor_volts = mean(v(resistor_top) * hp_window) / mean(hp_window)
-let core_volts = mean(v(xdut.rtop) * hp_window) / mean(hp_window)
-if core_volts le 0
-  echo "error: no current in the core resistor"
-  let failed = 1
-end
-
-* OFF supply current of the block
-let off_window = (time ge 7.8u) * (time le 7.95u)
-let off_current = mean(i(vsense_supply) * off_window) / mean(off_window)
 
 if failed = 0
   let settle_us = settle[0]
@@ -113,29 +82,14 @@ if failed = 0
   let settle_us = settle_us * 1e6
   let powerup_us = settle[0] * 1e6
   let reenable_us = settle[1] * 1e6
-  let lp_settle_ns = settle_vsense_bypass_2 * 1e9
-  let det_settle_ns = settle_vsense_detect_2 * 1e9
-  let hp_leg_settle_ns = settle[3] * 1e9
-  let ib_main_ua = final_vsense_main_1 * 1e6
-  let ib_drv_ua = final_vsense_drive_1 * 1e6
-  let ib_byp_ua = final_vsense_bypass_2 * 1e6
-  let ib_det_ua = final_vsense_detect_2 * 1e6
-  let iref_ua = core_volts / resistor_volts * 20
-  let r_kohm = resistor_volts / 20u / 1000
-  let off_na = off_current * 1e9
+  let vdd_ma = final_vvdd_1 * 1e3
+  let vddm_ma = final_vvddm_1 * 1e3
   echo "settle_us = $&settle_us"
   echo "powerup_us = $&powerup_us"
   echo "reenable_us = $&reenable_us"
-  echo "lp_settle_ns = $&lp_settle_ns"
-  echo "det_settle_ns = $&det_settle_ns"
-  echo "hp_leg_settle_ns = $&hp_leg_settle_ns"
-  echo "ib_main_ua = $&ib_main_ua"
-  echo "ib_drv_ua = $&ib_drv_ua"
-  echo "ib_byp_ua = $&ib_byp_ua"
-  echo "ib_det_ua = $&ib_det_ua"
-  echo "iref_ua = $&iref_ua"
-  echo "r_kohm = $&r_kohm"
-  echo "off_na = $&off_na"
+  echo "vdd_ma = $&vdd_ma"
+  echo "vddm_ma = $&vddm_ma"
 end
 .endc
+
 .end

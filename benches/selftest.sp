@@ -38,9 +38,10 @@ let threshold_step = v(vthp)[0] - v(vthn)[0]
 echo "threshold_step_v = $&threshold_step"
 
 * sample instants
-* DONE rises on the clock that takes the HP decision; per the RTL the LP and OFF decisions are
-* taken 25 and 50 clocks earlier (8-clock break, one clock into the state, 16-clock dwell). Each
-* decision reads the comparator as it latched one clock before. Windows: the TEST edges.
+* DONE rises on the clock that takes the HP decision, looked for between the TEST edges of each
+* test. The RTL takes the LP and OFF decisions 25 and 50 clocks earlier (a clock to start the
+* break, the 8-clock break and the 16-clock dwell), each from the comparator as it latched on the
+* clock before.
 let done_high = v(done) gt half
 let done_from = vector(2)
 let done_to = vector(2)

@@ -19,6 +19,11 @@ xr2 VSTACK g2 VSS sky130_fd_pr__res_high_po w=0.35 l=19
 * drain-source Miller cap
 xcm2 OUT d1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
+* input termination
+* 150 ohm to VSS swamps the negative input resistance that the feedback gives below 500 MHz at
+* the fast corners
+xrin IN VSS VSS sky130_fd_pr__res_high_po w=5 l=1.1
+
 * input coupling, 2 pF
 xcin IN g1 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
