@@ -121,7 +121,9 @@ yet and the item stands in signoff/pending.
      - The chip with its co-simulated logic costs several milliseconds a time point, so a power
        sweep on pa_chip took over 4 minutes.
      - minor
-     - Sweeps, stress, bypass_load and sparams run pa_core with each control pin held by its own
-       kit buf_2, since no logic acts during them; tone, selftest and lp_idle run pa_chip.
-     - CPU times in the CI log.
+     - Sweeps, stress, bias_startup, bypass_load and sparams run pa_core with each control pin
+       held by its own kit buf_2, since no logic acts during them; tone, selftest and lp_idle run
+       pa_chip. The threshold bench runs the detector and comparator alone, with RFOUT driven
+       through 50 ohm.
+     - CPU times in the CI log; selftest still takes 7 to 9 minutes a run.
      - changed bench plan

@@ -29,13 +29,34 @@ LP gain too low
    compressed at 0 dBm with about 6 dB of gain. The devices are now 128 um, the stack-gate cap
    1.2 pF, and a series 28.6 nH with 0.73 pF at the gate steps 50 ohm up to a 150 ohm termination.
 
-HP P1dB low at the fast corners
-   At ff_cold the HP gain sagged 1 dB by 10 dBm of output (P1dB 9.6 dBm, hp_sweep ff_cold). The
-   replica sat at Vds = Vgs while the stack's bottom device sees about 1.1 V, so channel-length
-   modulation ran the stack at twice the intended current, where the short device's gm compresses.
-   The replica went from 1:120 to 1:80 at a larger width and the load from 70 to 60 ohm, which gave
-   14.7 dBm at ff_cold and 17.9 dBm at tt (hp_sweep). The sweeps start at -45 dBm, because at
-   ss_hot the deep class AB gain still expands between -30 and -25 dBm.
+HP P1dB low at the fast corners (still open)
+   At ff_cold the HP gain sags from small signals on, by 1 dB at about 10 dBm of output (P1dB
+   9.6 dBm, hp_sweep ff_cold, first design). The main stage's own gate-to-drain gain compresses
+   while its gate swings under 0.1 V, so the short devices' gm saturates at that bias. The
+   replica sat at Vds = Vgs while the bottom device sees about 1.1 V, so channel-length modulation
+   runs the stack well above the replica's ratio. Attempts so far:
+
+   1. Replica 1:120 to 1:80 at a larger width, load 70 to 60 ohm: 14.7 dBm at ff_cold and
+      17.9 dBm at tt, read against the gain at -30 dBm from total output power (hp_sweep).
+   2. Replica 1:60: ff_cold fell to 11.3 dBm and the gain at ss_hot expanded by 4 dB without
+      compressing inside the sweep, so attempt 1 was kept.
+
+   Two measurement fixes then moved the ff_cold figure down: the sweeps now start at -45 dBm,
+   because at ss_hot the gain still expands between -30 and -25 dBm and at ff_cold it already
+   sags there, and they count the 900 MHz component only, since the shunt-L output match passes
+   the second harmonic at -13 dBc. With the driver's input termination added, P1dB reads
+   11.9 dBm at ff_cold and 12.9 dBm at ff_hot against 14 dBm (hp_sweep), and hp_p1db is pending.
+
+Driver input unstable at low frequency
+   sparams at ff_cold gave K = -61 at 0.2 GHz: the driver's shunt feedback, through the drain
+   choke's phase below resonance, made the input resistance negative (|S11| up to 1.007). A
+   150 ohm termination at the driver's input now gives K of 2.4 or more at every corner
+   (sparams), for about 2 dB of HP gain.
+
+Bias start-up bench without VDD
+   The first bias_startup deck ran pa_bias alone from VDDL, so it never used VDD and signoff
+   could not judge it at corners that differ in VDD. The bench now ramps all three supplies into
+   pa_core in HP and times the main stack's and the driver's currents.
 
 Co-simulation time reversal
    With the logic at 1 ps precision, every step that ngspice rejected after a logic event printed

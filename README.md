@@ -22,7 +22,25 @@ Schematic figures at tt (3.3 V, 1.8 V, 27 C), each from the named bench of `sign
 signoff/pa.toml`. The sign-off table with every corner is build/signoff/pa/spec/table.md after a
 run.
 
-RESULTS_TABLE
+| Figure | HP | LP | Bench |
+|---|---|---|---|
+| Small-signal gain | 23.0 dB | 14.9 dB | hp_sweep, lp_sweep |
+| Output P1dB | 17.3 dBm | 3.1 dBm | hp_sweep, lp_sweep |
+| PAE, all supplies | 30.8 % at 13 dBm | 25.0 % at 3 dBm | hp_sweep, lp_sweep |
+| Main drain swing at P1dB | 2.28 V | | hp_sweep |
+| Gain at -25 dBm, logic acting | 23.3 dB | 14.8 dB | tone |
+| Lowest K, highest delta, 0.1 to 3 GHz | 2.84, 0.50 | 12.9, 0.95 | sparams |
+| P1dB change with the bypass branch | 0.056 dB | | bypass_load |
+| Quiescent current, all supplies | | 2.76 mA | lp_idle |
+| Bias settling, worse of power-up and re-enable | 0.52 us | | bias_startup |
+| Self-test PASS bits from HP and from off | 3 of 3 | | selftest |
+| Detector threshold error | 0.0 dB | | threshold |
+
+Over all five corners every row of the specification that is built is met except HP P1dB at
+the fast corners: 11.9 dBm at ff_cold and 12.9 dBm at ff_hot against 14 dBm, where the main
+stack's gain sags from small signals on. That row is on the pending list with the attempts so
+far in doc/failures.rst. The HP output match is a shunt L and series C, so it passes the second
+harmonic (about -13 dBc at -25 dBm input, tone at tt); the benches count the 900 MHz component.
 
 ## Blocks
 
@@ -85,11 +103,11 @@ Python packages and calls `make check`.
 | bypass_load | pa_core with and without pa_bypass | p1db_delta_db |
 | lp_idle | pa_chip in LP, no RF | current_ma |
 | sparams | pa_core, 0.1 to 3 GHz | hp_k_min, hp_delta_max, lp_k_min, lp_delta_max |
-| bias_startup | pa_bias with its loads | settle_us, the worse of power-up and re-enable |
+| bias_startup | pa_core, supplies ramped from 0 in HP, then off and HP | settle_us, the worse of power-up and re-enable |
 | selftest | pa_chip, TEST from HP and from off | pass_bits, detector voltages |
 | threshold | detector and comparator, RF stepped | threshold_error_db |
 
-The sweeps, stress, bypass and S-parameter benches hold each control pin with a kit buf_2 from a
+The sweeps, stress, bias, bypass and S-parameter benches hold each control pin with a kit buf_2 from a
 static level, because the logic does not act during them (see doc/design_review.rst). The model,
 its benches, the logic's reset test and flow, the drawn LP core and the planted faults are not
 built yet; signoff/pending lists them.
