@@ -1,4 +1,4 @@
-"""Prints Rollett K and the magnitude of delta over 0.1 to 3 GHz for the high- and low-power modes."""
+"""Prints Rollett K and the magnitude of delta over 0.1 to 3 GHz, and S11 at 900 MHz, for the high- and low-power modes."""
 
 import os
 import sys
@@ -8,9 +8,11 @@ import numpy as np
 import skrf
 
 BAND_HZ = (0.1e9, 3e9)
+CARRIER_HZ = 900e6
 EDGE_TOLERANCE = 1e-6
 FEWEST_POINTS = 10
 UNILATERAL_K = 1e9
+MATCHED_S11_DB = -200.0
 
 
 class StabilityError(ValueError):
@@ -42,6 +44,16 @@ def in_band(network):
     return frequency[inside], network.s[inside]
 
 
+def s11_db(frequency, s):
+    """|S11| in dB at the carrier, interpolated linearly in magnitude between the nearest frequencies."""
+    if not frequency[0] <= CARRIER_HZ <= frequency[-1]:
+        raise StabilityError(f"the sweep does not reach {CARRIER_HZ / 1e6:g} MHz")
+    magnitude = float(np.interp(CARRIER_HZ, frequency, np.abs(s[:, 0, 0])))
+
+    # A perfect match reads as MATCHED_S11_DB, so that it still prints a finite figure.
+    return 20 * np.log10(max(magnitude, 10 ** (MATCHED_S11_DB / 20)))
+
+
 def stability_figures(network):
     if network.nports != 2:
         raise StabilityError(f"{network.nports} ports, not 2")
@@ -50,7 +62,8 @@ def stability_figures(network):
         raise StabilityError("an S-parameter is not finite")
     k, delta = rollett(s)
     worst = int(np.argmin(k))
-    return {"k_min": k[worst], "k_min_ghz": frequency[worst] / 1e9, "delta_max": delta.max()}
+    return {"k_min": k[worst], "k_min_ghz": frequency[worst] / 1e9, "delta_max": delta.max(),
+            "s11_db": s11_db(frequency, s)}
 
 
 def read_network(path):

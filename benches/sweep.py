@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -91,18 +92,63 @@ def power_added_efficiency(columns, pout_dbm):
     return interpolate(pae, *crossing)
 
 
-def measure_sweep(text, pae_at=None, suffix="_p1db"):
+def output_label(pout_dbm):
+    return f"{pout_dbm:g}".replace("-", "m").replace(".", "p")
+
+
+def at_output(columns, pout_dbm, what):
+    crossing = upward_crossing(columns["pout_dbm"], pout_dbm)
+    if crossing is None:
+        pout = columns["pout_dbm"]
+        raise SweepError(f"{what} at {pout_dbm:g} dBm: it lies outside the swept output, "
+                         f"{min(pout):.3f} to {max(pout):.3f} dBm")
+    return crossing
+
+
+def is_harmonic(name):
+    return re.fullmatch(r"h\d+_dbc", name) is not None
+
+
+def measure_sweep(text, pae_at=None, suffix="_p1db", gain_deviation_at=(), harmonics_at=None, at_least=None):
     columns = read_sweep(text)
     gain, index, fraction = compression(columns)
+    p1db = interpolate(columns["pout_dbm"], index, fraction)
     figures = {
         "gain_db": gain,
-        "p1db_dbm": interpolate(columns["pout_dbm"], index, fraction),
+        "p1db_dbm": p1db,
         "pin_p1db_dbm": interpolate(columns["pin_dbm"], index, fraction),
     }
     if pae_at is not None:
-        label = f"{pae_at:g}".replace("-", "m").replace(".", "p")
-        figures[f"pae_{label}dbm_pct"] = power_added_efficiency(columns, pae_at)
-    for name in list(columns)[len(COLUMNS):]:
+        figures[f"pae_{output_label(pae_at)}dbm_pct"] = power_added_efficiency(columns, pae_at)
+
+    gains = [out - source for source, out in zip(columns["pin_dbm"], columns["pout_dbm"])]
+    for pout_dbm in gain_deviation_at:
+        crossing = at_output(columns, pout_dbm, "gain deviation")
+        figures[f"gain_dev_{output_label(pout_dbm)}dbm_db"] = interpolate(gains, *crossing) - gain
+
+    extra = list(columns)[len(COLUMNS):]
+    if harmonics_at is not None:
+        harmonics = [name for name in extra if is_harmonic(name)]
+        if not harmonics:
+            raise SweepError("no harmonic column (h2_dbc, h3_dbc, ...) to take at the output")
+        crossing = at_output(columns, harmonics_at, "harmonics")
+        for name in harmonics:
+            figures[name] = interpolate(columns[name], *crossing)
+        extra = [name for name in extra if name not in harmonics]
+
+    # The stress figures come at the larger of P1dB and a floor, so that a corner whose gain
+    # sags early is still stressed at the output the row names.
+    if at_least is not None:
+        if p1db >= at_least:
+            stress_pout, crossing = p1db, (index, fraction)
+        else:
+            stress_pout, crossing = at_least, at_output(columns, at_least, "stress")
+        figures["stress_pout_dbm"] = stress_pout
+        figures["stress_pin_dbm"] = interpolate(columns["pin_dbm"], *crossing)
+        index, fraction = crossing
+        suffix = ""
+
+    for name in extra:
         figures[f"{name}{suffix}"] = interpolate(columns[name], index, fraction)
     return figures
 
@@ -125,10 +171,10 @@ class Parser(argparse.ArgumentParser):
         fail(message)
 
 
-def measure_file(name, pae_at=None, suffix="_p1db"):
+def measure_file(name, **options):
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / name
     try:
-        return measure_sweep(path.read_text(), pae_at, suffix)
+        return measure_sweep(path.read_text(), **options)
     except OSError as error:
         fail(f"{path}: {error.strerror or error}")
     except ValueError as error:
@@ -138,8 +184,15 @@ def measure_file(name, pae_at=None, suffix="_p1db"):
 def main():
     parser = Parser(prog="sweep.py")
     parser.add_argument("--pae-at", type=float, metavar="DBM")
+    parser.add_argument("--gain-deviation-at", type=float, action="append", default=[], metavar="DBM",
+                        help="gain less the small-signal gain at this output, repeatable")
+    parser.add_argument("--harmonics-at", type=float, metavar="DBM",
+                        help="take the h2_dbc, h3_dbc, ... columns at this output")
     parser.add_argument("--delta", nargs=2, metavar=("WITH", "WITHOUT"))
-    parser.add_argument("--at-p1db", action="store_true", help="name the extra columns as they are")
+    where = parser.add_mutually_exclusive_group()
+    where.add_argument("--at-p1db", action="store_true", help="name the extra columns as they are")
+    where.add_argument("--at-least", type=float, metavar="DBM",
+                       help="take the extra columns at the larger of P1dB and this output, named as they are")
     parser.add_argument("--prefix", default="", help="put this before every figure's name")
     parser.add_argument("sweep", nargs="?")
     arguments = parser.parse_args()
@@ -150,7 +203,10 @@ def main():
         with_branch, without_branch = (measure_file(name)["p1db_dbm"] for name in arguments.delta)
         figures = delta_figures(with_branch, without_branch)
     else:
-        figures = measure_file(arguments.sweep, arguments.pae_at, "" if arguments.at_p1db else "_p1db")
+        figures = measure_file(arguments.sweep, pae_at=arguments.pae_at,
+                               suffix="" if arguments.at_p1db else "_p1db",
+                               gain_deviation_at=arguments.gain_deviation_at,
+                               harmonics_at=arguments.harmonics_at, at_least=arguments.at_least)
 
     for name, value in figures.items():
         print(f"{arguments.prefix}{name} = {value:.4f}")

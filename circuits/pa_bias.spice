@@ -62,27 +62,39 @@ xn_sense kick nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd
 xn_kick_park kick en_ref_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xn_kick pgate kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* main leg
-* The switch sits in the drain, under the leg's pfet diode, so that it puts no drop under the
-* copy's source; the diode voltage alone gives it enough gate drive.
-* 10 uA unit copy, 1:5 long-L pfet mirror
-xn_main_bottom main_mid nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn_main_top main_drain nbias main_mid VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
-xn_main_switch main_gate hp_on main_drain VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp_main_diode main_gate main_gate VDDL VDDL sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xp_main_out IB_MAIN main_gate VDDL VDDL sky130_fd_pr__pfet_01v8 w=50 l=2 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
-* off: diode parked at VDDL, pin clamped
-xp_main_park main_gate hp_on VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn_main_clamp IB_MAIN hp_off VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* HP legs
+* The reference alone runs from 34 uA at ss_cold to 71 uA at ff_hot, because constant gm follows
+* 1/R^2 and the mobility. We add a Vgs/R current, which falls with temperature, to a copy of it in
+* one lvt pfet diode, and both HP pins mirror the sum. The lvt diode leaves the follower below it
+* 0.3 V of drain at ss_cold.
+xn_hp_bottom hp_copy_mid nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_hp_top hp_drain nbias hp_copy_mid VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
+xn_hp_switch hp_gate hp_on hp_drain VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 10 uA copy plus 15.6 uA of Vgs/R at tt
+xp_hp_diode hp_gate hp_gate VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+xp_hp_park hp_gate hp_on VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* driver leg
-* 10 uA unit copy, 1:4 mirror
-xn_drive_bottom drive_mid nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn_drive_top drive_drain nbias drive_mid VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
-xn_drive_switch drive_gate hp_on drive_drain VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp_drive_diode drive_gate drive_gate VDDL VDDL sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xp_drive_out IB_DRV drive_gate VDDL VDDL sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
-xp_drive_park drive_gate hp_on VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Vgs/R current
+* A 10 uA copy lifts two wide lvt diodes to about two of their Vgs. The narrow lvt follower drops
+* less than one, so about 0.33 V sits across xr_ctat. The wide diodes run in weak inversion, where
+* Vgs falls fastest with temperature.
+xn_ctat_bottom ctat_mid nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_ctat_top ctat_drain nbias ctat_mid VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
+xn_ctat_switch ctat_gate hp_on ctat_drain VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp_ctat_diode ctat_gate ctat_gate VDDL VDDL sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xp_ctat_park ctat_gate hp_on VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_ctat_source ctat_top ctat_gate VDDL VDDL sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xn_ctat_upper ctat_top ctat_top ctat_lower VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
+xn_ctat_lower ctat_lower ctat_lower VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
+xn_ctat_follower hp_gate ctat_top ctat_source VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr_ctat ctat_source VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+xn_ctat_clamp ctat_top hp_off VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* HP outputs
+* 2.4 times the diode for the main replica, 10.5 times for the driver's
+xp_main_out IB_MAIN hp_gate VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
+xn_main_clamp IB_MAIN hp_off VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_drive_out IB_DRV hp_gate VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=210 l=2 nf=42 ad=60.9 as=60.9 pd=444.36 ps=444.36
 xn_drive_clamp IB_DRV hp_off VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bypass leg

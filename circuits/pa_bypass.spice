@@ -16,8 +16,4 @@ lbyb net_m lbyb1 9.83n
 rlbyb lbyb1 VSS {6.2832*0.9e9*9.83n/30}
 xcbyb net_m net_out sky130_fd_pr__cap_mim_m3_1 w=49.3 l=49.3
 
-* estimated wire loads
-cw_drain byp_d VSS 40f
-cw_net net_out VSS 40f
-
 .ends pa_bypass

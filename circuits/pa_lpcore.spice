@@ -5,12 +5,11 @@
 xmb1 b1 gb1 VSS VSS sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
 xmb2 BYP_DRAIN gb2 b1 b1 sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
 
-* bypass pockets tied to each drain, diodes to the substrate
-* The kit's p-well to deep n-well diode is left out: its model stalls ngspice's time step.
-* That junction sits across each device's drain and source, beside the drain junction.
-* 200 um2 and 66 um each, estimated from 32 fingers at 0.63 um pitch inside a 3 um ring
-xpb1s VSS b1 sky130_fd_pr__model__parasitic__diode_ps2dn area=200 perim=66
-xpb2s VSS BYP_DRAIN sky130_fd_pr__model__parasitic__diode_ps2dn area=200 perim=66
+* bypass pockets tied to each drain
+* Magic extracts every deep n-well's junction to the substrate as a capacitor and writes no
+* diode, so the pocket diodes are left out of this cell and the extracted netlist carries that
+* capacitance. The kit's p-well to deep n-well diode is left out too: its model stalls ngspice's
+* time step.
 
 * bypass stack gate cap, 1.2 pF
 xcb2 gb2 VSS sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
@@ -20,7 +19,8 @@ xrb2 VSTACK gb2 VSS sky130_fd_pr__res_high_po w=0.35 l=19
 * 400 ohm to the replica node sets the gate's DC; the series input L and 0.8 pF step 50 ohm
 * up to it
 xcbin IN gb1 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xrbt gb1 IBIAS VSS sky130_fd_pr__res_high_po w=2 l=1.2
+* 2.85 um is the kit's drawn width nearest 2 um, and 2.21 um keeps 395 ohm
+xrbt gb1 IBIAS VSS sky130_fd_pr__res_high_po w=2.85 l=2.21
 xcbg gb1 VSS sky130_fd_pr__cap_mim_m3_1 w=20.1 l=20.1
 
 * bias replica, 1:100
@@ -43,11 +43,11 @@ xrs11 s1g gs11 VSS sky130_fd_pr__res_high_po w=0.35 l=19
 xrs12 s1g gs12 VSS sky130_fd_pr__res_high_po w=0.35 l=19
 xrs13 s1g gs13 VSS sky130_fd_pr__res_high_po w=0.35 l=19
 
-* S1 channel bias, 4 kohm to the arm's bias node
-xrc10 sa0 s1ch VSS sky130_fd_pr__res_high_po w=1 l=10
-xrc11 sa1 s1ch VSS sky130_fd_pr__res_high_po w=1 l=10
-xrc12 sa2 s1ch VSS sky130_fd_pr__res_high_po w=1 l=10
-xrc13 sa3 s1ch VSS sky130_fd_pr__res_high_po w=1 l=10
+* S1 channel bias, 3.6 kohm to the arm's bias node, at the kit's 0.69 um width
+xrc10 sa0 s1ch VSS sky130_fd_pr__res_high_po w=0.69 l=6.58
+xrc11 sa1 s1ch VSS sky130_fd_pr__res_high_po w=0.69 l=6.58
+xrc12 sa2 s1ch VSS sky130_fd_pr__res_high_po w=0.69 l=6.58
+xrc13 sa3 s1ch VSS sky130_fd_pr__res_high_po w=0.69 l=6.58
 
 * network output held at 0 V between its blocking caps
 xrno NET_OUT VSS VSS sky130_fd_pr__res_high_po w=0.35 l=48
@@ -63,9 +63,9 @@ xcs2b sb2 VSS sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8
 * S2 gates and channel bias
 xrs21 s2g gs21 VSS sky130_fd_pr__res_high_po w=0.35 l=19
 xrs22 s2g gs22 VSS sky130_fd_pr__res_high_po w=0.35 l=19
-xrc20 sb0 s2ch VSS sky130_fd_pr__res_high_po w=1 l=10
-xrc21 sb1 s2ch VSS sky130_fd_pr__res_high_po w=1 l=10
-xrc22 sb2 s2ch VSS sky130_fd_pr__res_high_po w=1 l=10
+xrc20 sb0 s2ch VSS sky130_fd_pr__res_high_po w=0.69 l=6.58
+xrc21 sb1 s2ch VSS sky130_fd_pr__res_high_po w=0.69 l=6.58
+xrc22 sb2 s2ch VSS sky130_fd_pr__res_high_po w=0.69 l=6.58
 
 * switch p-wells float on 50 kohm to VSS
 * The off channel sits at VDDL/2, so a p-well at 0 V keeps every junction reverse-biased under the swing.
@@ -75,23 +75,20 @@ xrw13 ws13 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=48
 xrw21 ws21 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=48
 xrw22 ws22 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=48
 
-* switch pockets on VDDL, diodes to the substrate
-* 610 um2 and 140 um for an S1 device, 160 um2 and 56 um for an S2 device
-xpsub VSS VDDL sky130_fd_pr__model__parasitic__diode_ps2dn area=2150 perim=532
-
 * arm drivers: gate follows the control, the channel takes VDDL/2 when off
-* 10 kohm dividers give 5 kohm behind the channel resistors, so the 6 pF blocks settle in about 250 ns
+* 8.8 kohm dividers (0.69 um wide) give 4.4 kohm behind the channel resistors, so the 6 pF blocks
+* settle in about 250 ns
 xi1p s1n S1_ON VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xi1n s1n S1_ON VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xg1p s1g s1n VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xg1n s1g s1n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd1a s1n s1ch VSS sky130_fd_pr__res_high_po w=1 l=26
-xd1b s1ch VSS VSS sky130_fd_pr__res_high_po w=1 l=26
+xd1a s1n s1ch VSS sky130_fd_pr__res_high_po w=0.69 l=17.59
+xd1b s1ch VSS VSS sky130_fd_pr__res_high_po w=0.69 l=17.59
 xi2p s2n S2_ON VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xi2n s2n S2_ON VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xg2p s2g s2n VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xg2n s2g s2n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd2a s2n s2ch VSS sky130_fd_pr__res_high_po w=1 l=26
-xd2b s2ch VSS VSS sky130_fd_pr__res_high_po w=1 l=26
+xd2a s2n s2ch VSS sky130_fd_pr__res_high_po w=0.69 l=17.59
+xd2b s2ch VSS VSS sky130_fd_pr__res_high_po w=0.69 l=17.59
 
 .ends pa_lpcore

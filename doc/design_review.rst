@@ -1,6 +1,9 @@
 Design review findings
 ======================
 
+First review of the plan
+------------------------
+
 The plan was read by reviewers who had no part in it, each working concrete cases through it by
 hand. The table keeps every fault that they could show, with its fix and the run or test that
 covers it. Runs are ``signoff run signoff/pa.toml`` benches; rows named in the last column are in
@@ -74,20 +77,37 @@ yet and the item stands in signoff/pending.
      - bypass_load sweeps 1 dB steps through P1dB only, after two small-signal steps.
      - CPU times in the CI log.
      - fixed for bypass_load; model open
-   * - 10
+
+
+Found while building the first cut
+----------------------------------
+
+These faults were found in the first build's own runs and reviewed in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - B1
      - With the off channel lifted to VDDL, S1's gates see up to 2.35 V under the HP swing.
      - serious
      - Off channel at VDDL/2.
      - hp_stress prints switch_vgs_peak_v.
      - fixed
-   * - 11
+   * - B2
      - A self-test started from OFF samples OFF about 0.8 us after EN_REF rises, before the
        reference may have settled, and LP before the LP leg and detector have.
      - serious
      - When TEST finds EN_REF low, pa_ctrl waits 40 clocks (2 us) before the OFF dwell.
      - selftest runs a test from OFF as well as from HP; tests/pa_ctrl_tb.sv checks the wait.
      - fixed
-   * - 12
+   * - B3
      - A one-clock break is shorter than a 400 ns switch turn-off, so S1 and S2 can conduct
        together while S1_ON and S2_ON never overlap.
      - serious
@@ -95,13 +115,13 @@ yet and the item stands in signoff/pending.
      - tone at every corner prints arm_overlap_ns from the S1 and S2 gates (project row
        arm_overlap); tests/pa_ctrl_tb.sv checks the 8 clocks.
      - fixed
-   * - 13
+   * - B4
      - A signed model P1dB error passes however low the model reads.
      - serious
      - hp_p1db_error_db and lp_p1db_error_db are absolute differences.
      - the model bench's script tests, with the model 2 dB high and 2 dB low.
      - open (model not built)
-   * - 14
+   * - B5
      - Switch devices with p-wells tied to their sources forward-bias a drain junction when the
        HP swing across an off device exceeds 0.6 V.
      - serious
@@ -109,15 +129,16 @@ yet and the item stands in signoff/pending.
        junction reversed.
      - hp_stress (switch_vgs_peak_v, vds_peak_v).
      - fixed
-   * - 15
+   * - B6
      - The kit's p-well to deep n-well diode model stalls ngspice's time step, so no chip bench
        could finish.
      - minor
      - That diode is left out of the schematics (it lies across each device's drain and source,
-       beside the drain junction); the deep n-well to substrate diodes stay.
+       beside the drain junction). The deep n-well to substrate diodes stay in the schematic
+       cells, and the drawn LP core carries Magic's extracted well capacitance in their place.
      - every bench; noted in each cell.
      - accepted
-   * - 16
+   * - B7
      - The chip with its co-simulated logic costs several milliseconds a time point, so a power
        sweep on pa_chip took over 4 minutes.
      - minor
@@ -127,3 +148,97 @@ yet and the item stands in signoff/pending.
        through 50 ohm.
      - CPU times in the CI log; selftest still takes 7 to 9 minutes a run.
      - changed bench plan
+
+
+Review of the changed plan, after the first build
+-------------------------------------------------
+
+The first build was read as netlists and waveforms, with a few cases simulated on a scratch copy,
+and the changed plan (corner-flat main bias, 8-clock break, two_tone bench, drawn LP core) was
+read by one fresh reviewer. The findings keep the review's own numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 10
+     - The main stack's replica sat at Vds = Vgs while the 0.15 um bottom device sat near
+       1.1 V, so the stack's quiescent current ran from 2.7 mA (ss_cold) to 6.9 mA (ff_cold)
+       against 4.1 mA, the gain expanded at the slow corners and sagged at the fast ones, and
+       HP P1dB read 11.9 dBm at ff_cold.
+     - serious
+     - Bottom device and replica at 0.25 um (600 um), so that the stack holds the replica's
+       ratio within about 5 %. The HP legs add a Vgs/R current that falls with temperature to
+       the reference copy. Main stack 4.8 mA at tt, -18 % to +25 % over the corners (the
+       budget's 20 % is missed at both fast corners, which the resistor corners set); ff_hot
+       6.0 mA against 7.2 mA in the first build.
+     - hp_sweep at every corner (hp_p1db, hp_pae, gain deviation at 5 and 11 dBm);
+       bias_startup prints vdd_ma and vddm_ma; hp_idle_mismatch (8 samples, sigma over mean).
+     - fixed
+   * - 11
+     - Two tones on transistors gave IMD3 of -29.4 dBc at ss_hot and -27.6 dBc at ss_cold
+       against the -28 dBc row, and a bias judged on P1dB alone could lose the margin.
+     - serious
+     - two_tone bench on pa_core at every corner, HP at 5 dBm and LP at -5 dBm per tone out.
+       The main stack's class AB was made shallower (1:72 at 61 uA) once two_tone showed
+       -25.3 dBc at ss_hot with the first flat bias.
+     - two_tone (project rows hp_imd3_transistor, lp_imd3_transistor); the model's reference.
+     - fixed
+   * - 12
+     - With a flat bias the fast corners compress by voltage near 18 dBm, where three devices
+       share 3.6 V plus 3 V of swing, and the bottom device already took 2.02 of 5.4 V.
+     - serious
+     - Middle gate cap 1.1 to 1.6 pF, so that the bottom device takes less of the swing at
+       every corner. The fast corners' P1dB stays between 15.9 and 17.9 dBm, where the worst
+       RF device reaches about 2.1 V.
+     - hp_stress at ff_cold and ff_hot (hp_vds_peak), with rf_vds_peak_v and drain_swing_v.
+     - fixed
+   * - 13
+     - hp_vds_peak read the VDDL bound (1.95 V) and was taken at the corner's own P1dB,
+       12.1 dBm at ff_cold, below the row's 14 dBm.
+     - serious
+     - hp_stress takes its figures at the larger of P1dB and 14 dBm, and prints the RF devices'
+       own peak beside the bound.
+     - hp_stress (stress_pout_dbm, rf_vds_peak_v); tests/test_sweep.py for the interpolation.
+     - fixed
+   * - 14
+     - Magic writes a device for every gate finger, so the drawn core would slow every bench
+       that carries the bypass branch.
+     - serious
+     - The benches simulate Magic's extraction with its fingers merged (tools/merge_fingers.py),
+       which keeps every extracted capacitor. lp_sweep at tt took 279 s finger by finger and
+       82 s merged, against 79 s on the schematic, with the same figures.
+     - lpcore.toml (lvs, pex); CPU of every bench in the CI log; tests/test_merge_fingers.py.
+     - fixed
+   * - 15
+     - The bottom bypass pocket's diode sat on b1, an internal node, so it could not move to
+       pa_bypass, while Magic already extracts each deep n-well's capacitance.
+     - minor
+     - The drawn cell's pocket diodes are dropped. Magic writes the pocket junction as a
+       capacitor (about 25 fF on b1 and 23 fF on BYP_DRAIN, against 45 to 66 fF for the kit's
+       diode over 1.8 to 0 V). pa_lpcore's ports include VDDL.
+     - lvs of lpcore.toml; the extracted netlist's capacitance on b1 and BYP_DRAIN.
+     - fixed
+   * - 16
+     - A 20 % window on quiescent current cannot also hold gain within 3 dB, and each 0.1 mA
+       more at ff_hot costs about 0.12 points of PAE.
+     - minor
+     - The gain spread is printed. ff_hot's stack current fell from 7.2 to 6.0 mA, and its PAE at
+       13 dBm rose from 26.1 to 27.0 %.
+     - hp_sweep gain and PAE at every corner.
+     - fixed
+   * - 17
+     - HP input return loss is -6.3 to -7.1 dB at 900 MHz and the shunt-L output match passes
+       the second harmonic at about -13 dBc.
+     - minor
+     - sparams prints hp_s11_db and lp_s11_db, and hp_sweep prints h2_dbc and h3_dbc at
+       13 dBm. The new bottom device raised HP S11 to about -9 dB. H2 is about -10 dBc at
+       13 dBm output, which the datasheet states; no row limits it.
+     - sparams, hp_sweep.
+     - open (H2 stated, not improved)

@@ -13,7 +13,7 @@ Pocket diode stalls the time step
    With the kit's p-well to deep n-well diodes in the stacks, a 30 ns transient took 20 times the
    expected points, and some runs stopped with "timestep too small". The stall followed that diode
    model alone, even between two supplies, and no integration option cured it. The diode is left
-   out of every schematic (see the design review, finding 15).
+   out of every schematic.
 
 ``.if`` breaks the kit's parameters
    Leaving the bypass branch out by an ``.if`` on a global parameter made ngspice lose dozens of
@@ -29,23 +29,45 @@ LP gain too low
    compressed at 0 dBm with about 6 dB of gain. The devices are now 128 um, the stack-gate cap
    1.2 pF, and a series 28.6 nH with 0.73 pF at the gate steps 50 ohm up to a 150 ohm termination.
 
-HP P1dB low at the fast corners (still open)
-   At ff_cold the HP gain sags from small signals on, by 1 dB at about 10 dBm of output (P1dB
-   9.6 dBm, hp_sweep ff_cold, first design). The main stage's own gate-to-drain gain compresses
-   while its gate swings under 0.1 V, so the short devices' gm saturates at that bias. The
-   replica sat at Vds = Vgs while the bottom device sees about 1.1 V, so channel-length modulation
-   runs the stack well above the replica's ratio. Attempts so far:
+HP P1dB low at the fast corners
+   At ff_cold the HP gain sagged from small signals on, by 1 dB at about 10 dBm of output (P1dB
+   9.6 dBm, hp_sweep ff_cold, first design). The main stack ran at 1.07 (ss_cold) to 1.75 (ff)
+   times its replica's ratio, because the replica sat at Vds = Vgs (0.75 V) while the 0.15 um
+   bottom device sat at 1.1 to 1.35 V, and the constant-gm reference itself ran from 34 to
+   71 uA. The stack drew 2.7 mA at ss_cold and 6.9 mA at ff_cold against 4.1 mA at tt, so the
+   fast corners sat past the sweet spot of gm and the slow corners expanded. Attempts:
 
    1. Replica 1:120 to 1:80 at a larger width, load 70 to 60 ohm: 14.7 dBm at ff_cold and
       17.9 dBm at tt, read against the gain at -30 dBm from total output power (hp_sweep).
    2. Replica 1:60: ff_cold fell to 11.3 dBm and the gain at ss_hot expanded by 4 dB without
-      compressing inside the sweep, so attempt 1 was kept.
+      compressing inside the sweep, so attempt 1 was kept. With the sweeps later starting at
+      -45 dBm and counting the 900 MHz component only, P1dB read 11.9 dBm at ff_cold and
+      12.9 dBm at ff_hot (hp_sweep).
+   3. Bias made flat over the corners. A Vgs/R current that falls with temperature is added to
+      the reference copy of the HP legs, and the bottom device and its replica are 0.3 um long.
+      At 480 um the longer bottom device needed more gate swing than the driver gives on 1.6 V,
+      and ss_hot read 12.6 dBm. At 720 um ss_hot read 15.2 dBm, but ff_cold reached 18.3 dBm,
+      where the stack's DC split put the bottom device near the stress limit. Lowering the first
+      stack tap from 0.57 to 0.52 of VDD evened the DC split and cost ss_hot its headroom
+      (13.4 dBm). With the taps restored and the middle gate cap raised from 1.1 to 1.6 pF, the
+      bottom device takes less of the swing, and P1dB was 15.4 dBm at ss_hot and 18.4 dBm at
+      ff_cold with no RF device above 2.10 V (hp_sweep with the stack nodes probed, each
+      corner). The hp_p1db row is met from here on.
 
-   Two measurement fixes then moved the ff_cold figure down: the sweeps now start at -45 dBm,
-   because at ss_hot the gain still expands between -30 and -25 dBm and at ff_cold it already
-   sags there, and they count the 900 MHz component only, since the shunt-L output match passes
-   the second harmonic at -13 dBc. With the driver's input termination added, P1dB reads
-   11.9 dBm at ff_cold and 12.9 dBm at ff_hot against 14 dBm (hp_sweep), and hp_p1db is pending.
+IMD3 lost with the flat bias
+   The first flat bias of the note above gave HP IMD3 of -25.3 dBc at ss_hot and -26.1 dBc at
+   ss_cold at 5 dBm per tone (two_tone), against -28 dBc, and cost tt 3 dB (-28.8 dBc). The
+   0.3 um bottom device expanded by up to 1.2 dB before compressing. More main current alone
+   (1.4 times) brought ss_hot to -28.0 dBc, and 1.75 times sagged ff_hot's gain to a 12.1 dBm
+   P1dB. More driver current helped by 0.7 dB but cost ff_hot 0.9 points of PAE. The bottom
+   device is now 0.25 um long and 600 um wide, and the replica runs 61 uA at 1:72 (4.8 mA at
+   tt). IMD3 is -29.3 dBc at ss_hot and -30.1 dBc at ss_cold, and ss_hot's P1dB is 14.6 dBm
+   (two_tone and hp_sweep, each corner).
+
+Driver current spread over mismatch
+   With a single 1.28 um replica at 1:75, the driver's quiescent current spread from 2.2 to
+   4.5 mA over 8 mismatch samples (sigma 20 %, bias_startup, tt). The replica is now two whole
+   4 um fingers of the stack at 1:12, and the spread is 2.7 to 3.3 mA (sigma 6.6 %).
 
 Driver input unstable at low frequency
    sparams at ff_cold gave K = -61 at 0.2 GHz: the driver's shunt feedback, through the drain
@@ -65,4 +87,21 @@ Co-simulation time reversal
 
 Sweeps too slow on pa_chip
    An HP sweep on pa_chip took 4 minutes 20 seconds at tt. The sweeps now run pa_core with kit
-   buffers on the control pins (design review, finding 16), 60 to 90 seconds each.
+   buffers on the control pins (design review, B7), 60 to 90 seconds each.
+
+Finger-by-finger LP core too slow
+   With Magic's extracted netlist of the drawn LP core, one device for every gate finger (385
+   devices, 353 of them single fingers), lp_sweep at tt took 279 s of ngspice CPU against 79 s on
+   the schematic. tools/merge_fingers.py merges the fingers of each drawn device into one
+   instance and keeps every extracted capacitor. The merged core gives the same figures as the
+   finger-by-finger one (14.62 dB, 2.96 dBm, 24.55 %) in 82 s (lp_sweep, tt).
+
+Pocket tapped at one end only
+   The S1 pocket's 118 um n-well ring had its only n-tap down its right side, and Magic's
+   nwell.4 check reported the far parts of the ring as untapped. A tap strip now runs along the
+   whole top of the ring.
+
+Undrawable resistor widths
+   res_high_po at w=1 and w=2 is not one of the kit's drawn widths (0.35, 0.69, 1.41, 2.85 and
+   5.73 um). The LP core's resistors moved to 0.69 and 2.85 um, with lengths that keep their
+   values within 0.3 %.

@@ -97,6 +97,26 @@ def test_short_bands_fail(tmp_path, frequencies, reason):
         figures_of(path)
 
 
+def test_s11_at_900_mhz_on_the_bench_grid(tmp_path):
+    # The bench's 59 points from 0.1 to 3 GHz step 50 MHz, so 900 MHz is the 17th point. Its
+    # neighbours differ, so that a point off by one shows.
+    frequencies = np.linspace(0.1e9, 3e9, 59)
+    assert np.isclose(frequencies, 0.9e9, rtol=0, atol=1).sum() == 1
+    s11 = np.where(np.isclose(frequencies, 0.9e9, rtol=0, atol=1), 0.5, np.where(frequencies < 0.9e9, 0.1, 0.9))
+    figures = figures_of(write_s2p(tmp_path / "grid.s2p", s11 * np.exp(0.4j), 3.0, 0.01, 0.2, frequencies=frequencies))
+    assert figures["s11_db"] == pytest.approx(20 * np.log10(0.5), abs=1e-4)
+
+
+def test_s11_between_points_is_interpolated(tmp_path):
+    # |S11| = f / 3 GHz reads 0.3 at 900 MHz, halfway between points at 0.85 and 0.95 GHz.
+    frequencies = np.linspace(0.05e9, 3.05e9, 31)
+    assert not np.any(np.isclose(frequencies, 0.9e9, rtol=0, atol=1))
+    turn = np.exp(-2j * np.pi * frequencies * 0.1e-9)
+    figures = figures_of(write_s2p(tmp_path / "slope.s2p", frequencies / 3e9 * turn, 3.0, 0.01, 0.2,
+                                   frequencies=frequencies))
+    assert figures["s11_db"] == pytest.approx(20 * np.log10(0.3), abs=1e-4)
+
+
 def test_nan_fails(tmp_path):
     through = np.full(30, 0.5, dtype=complex)
     through[12] = np.nan
@@ -116,10 +136,11 @@ def test_command_line_names_follow_the_file_order(tmp_path):
     forward, backward = run(tmp_path, "pad.s2p", "amplifier.s2p"), run(tmp_path, "amplifier.s2p", "pad.s2p")
     assert forward.returncode == 0 and backward.returncode == 0, forward.stderr + backward.stderr
     assert forward.stdout.splitlines() == [
-        "hp_k_min = 2.1250", "hp_k_min_ghz = 0.1000", "hp_delta_max = 0.2500",
-        "lp_k_min = 0.8375", "lp_k_min_ghz = 0.1000", "lp_delta_max = 0.0500"]
+        "hp_k_min = 2.1250", "hp_k_min_ghz = 0.1000", "hp_delta_max = 0.2500", "hp_s11_db = -200.0000",
+        "lp_k_min = 0.8375", "lp_k_min_ghz = 0.1000", "lp_delta_max = 0.0500", "lp_s11_db = -6.0206"]
     assert backward.stdout.splitlines()[0] == "hp_k_min = 0.8375"
-    assert backward.stdout.splitlines()[3] == "lp_k_min = 2.1250"
+    assert backward.stdout.splitlines()[3] == "hp_s11_db = -6.0206"
+    assert backward.stdout.splitlines()[4] == "lp_k_min = 2.1250"
 
 
 @pytest.mark.parametrize("second", ["absent.s2p", "truncated.s2p", "cut.s2p", "empty.s2p", "garbled.s2p", None])

@@ -200,3 +200,110 @@ def test_stress_columns_named_as_they_are_with_a_prefix(tmp_path):
     assert figures["lp_vds_peak_v"] == pytest.approx(1 + 0.05 * (pin_p1db + 30), abs=0.005)
     assert figures["lp_p1db_dbm"] == pytest.approx(rapp_p1db(), abs=0.05)
     assert "vds_peak_v_p1db" not in figures and "lp_vds_peak_v_p1db" not in figures
+
+
+EXPANDING_PINS = [-20, -15, -10, -5, 0, 2, 4, 6]
+EXPANDING_GAINS = [20.0, 20.0, 20.3, 20.6, 20.4, 19.5, 18.8, 18.0]
+
+
+def expanding_text(**keywords):
+    pouts = [pin + gain for pin, gain in zip(EXPANDING_PINS, EXPANDING_GAINS)]
+    return sweep_text(EXPANDING_PINS, pouts, **keywords)
+
+
+def test_gain_deviation_signed_for_expansion_and_compression():
+    figures = sweep.measure_sweep(expanding_text(), gain_deviation_at=[5, 13, 22])
+
+    # 13 dBm lies 2.7/5.3 of the way from 10.3 dBm (20.3 dB) to 15.6 dBm (20.6 dB), and 22 dBm
+    # 0.5/1.3 of the way from 21.5 dBm (19.5 dB) to 22.8 dBm (18.8 dB).
+    assert figures["gain_dev_5dbm_db"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["gain_dev_13dbm_db"] == pytest.approx(0.3 + 2.7 / 5.3 * 0.3, abs=1e-6)
+    assert figures["gain_dev_22dbm_db"] == pytest.approx(-0.5 - 0.5 / 1.3 * 0.7, abs=1e-6)
+
+
+def test_gain_deviation_beyond_the_sweep_fails():
+    with pytest.raises(sweep.SweepError, match="gain deviation at 30 dBm"):
+        sweep.measure_sweep(expanding_text(), gain_deviation_at=[5, 30])
+
+
+def linear_in_pout(pouts, offset, slope):
+    return [offset + slope * pout for pout in pouts]
+
+
+def test_harmonics_at_an_output_and_the_swing_at_p1db():
+    pouts = rapp_pout(FINE_PINS)
+    text = sweep_text(FINE_PINS, pouts, header=HEADER + " drain_swing_v h2_dbc h3_dbc",
+                      extra=[linear_in_pout(pouts, 0.5, 0.1), linear_in_pout(pouts, -30, 1),
+                             linear_in_pout(pouts, -50, 2)])
+    figures = sweep.measure_sweep(text, harmonics_at=13)
+    assert figures["h2_dbc"] == pytest.approx(-17, abs=1e-4)
+    assert figures["h3_dbc"] == pytest.approx(-24, abs=1e-4)
+    assert figures["drain_swing_v_p1db"] == pytest.approx(0.1 * figures["p1db_dbm"] + 0.5, abs=1e-4)
+    assert "h2_dbc_p1db" not in figures and "h3_dbc_p1db" not in figures
+
+
+def test_harmonics_beyond_the_sweep_or_missing_fail():
+    pouts = rapp_pout(FINE_PINS)
+    text = sweep_text(FINE_PINS, pouts, header=HEADER + " h2_dbc", extra=[linear_in_pout(pouts, -30, 1)])
+    with pytest.raises(sweep.SweepError, match="harmonics at 25 dBm"):
+        sweep.measure_sweep(text, harmonics_at=25)
+    with pytest.raises(sweep.SweepError, match="no harmonic column"):
+        sweep.measure_sweep(rapp_text(header=HEADER + " drain_swing_v", extra=[pouts]), harmonics_at=13)
+
+
+@pytest.mark.parametrize("floor", [14.0, 17.0])
+def test_stress_at_the_larger_of_p1db_and_the_floor(floor):
+    # The Rapp sweep's P1dB is 15.83 dBm, so a floor of 14 dBm keeps P1dB and 17 dBm replaces it.
+    pouts = rapp_pout(FINE_PINS)
+    text = sweep_text(FINE_PINS, pouts, header=HEADER + " vds_peak_v drain_swing_v",
+                      extra=[linear_in_pout(pouts, 1, 0.05), linear_in_pout(pouts, 0.5, 0.1)])
+    figures = sweep.measure_sweep(text, at_least=floor)
+    expected = max(rapp_p1db(), floor)
+    assert (rapp_p1db() > floor) == (floor == 14.0)
+    assert figures["stress_pout_dbm"] == pytest.approx(expected, abs=0.05)
+    assert figures["vds_peak_v"] == pytest.approx(1 + 0.05 * figures["stress_pout_dbm"], abs=1e-4)
+    assert figures["drain_swing_v"] == pytest.approx(0.5 + 0.1 * figures["stress_pout_dbm"], abs=1e-4)
+    if floor < rapp_p1db():
+        assert figures["stress_pin_dbm"] == figures["pin_p1db_dbm"]
+    else:
+        assert figures["stress_pin_dbm"] > figures["pin_p1db_dbm"] + 0.5
+    assert "vds_peak_v_p1db" not in figures
+
+
+def test_stress_floor_beyond_the_sweep_fails():
+    pouts = rapp_pout(FINE_PINS)
+    text = sweep_text(FINE_PINS, pouts, header=HEADER + " vds_peak_v", extra=[pouts])
+    with pytest.raises(sweep.SweepError, match="stress at 19 dBm"):
+        sweep.measure_sweep(text, at_least=19)
+
+
+def test_stress_floor_on_the_command_line(tmp_path):
+    pouts = rapp_pout(FINE_PINS)
+    (tmp_path / "stress.txt").write_text(sweep_text(FINE_PINS, pouts, header=HEADER + " vds_peak_v rf_vds_peak_v",
+                                                    extra=[linear_in_pout(pouts, 1, 0.05),
+                                                           linear_in_pout(pouts, 0, 0.1)]))
+    result, figures = run("--at-least", "17", "stress.txt", folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["stress_pout_dbm"] == pytest.approx(17)
+    assert figures["vds_peak_v"] == pytest.approx(1.85, abs=1e-4)
+    assert figures["rf_vds_peak_v"] == pytest.approx(1.7, abs=1e-4)
+
+    for arguments in (["--at-least", "19", "stress.txt"], ["--at-least", "14", "--at-p1db", "stress.txt"]):
+        result, _ = run(*arguments, folder=tmp_path)
+        assert result.returncode == 1
+        assert result.stdout == ""
+        assert len(result.stderr.strip().splitlines()) == 1
+
+
+def test_sweep_figures_on_the_command_line(tmp_path):
+    pouts = [pin + gain for pin, gain in zip(EXPANDING_PINS, EXPANDING_GAINS)]
+    (tmp_path / "sweep.txt").write_text(sweep_text(EXPANDING_PINS, pouts, header=HEADER + " h2_dbc h3_dbc",
+                                                   extra=[linear_in_pout(pouts, -30, 1),
+                                                          linear_in_pout(pouts, -50, 2)]))
+    result, figures = run("--pae-at", "13", "--gain-deviation-at", "5", "--gain-deviation-at", "22",
+                          "--harmonics-at", "13", "sweep.txt", folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert list(figures) == ["gain_db", "p1db_dbm", "pin_p1db_dbm", "pae_13dbm_pct", "gain_dev_5dbm_db",
+                             "gain_dev_22dbm_db", "h2_dbc", "h3_dbc"]
+    assert figures["gain_dev_22dbm_db"] == pytest.approx(-0.7692, abs=1e-4)
+    assert figures["h3_dbc"] == pytest.approx(-24, abs=1e-4)
