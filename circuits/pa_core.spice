@@ -23,11 +23,13 @@ xcout main_d RFOUT sky130_fd_pr__cap_mim_m3_1 w=62.5 l=62.5
 xbyp lp_in RFOUT S1_ON S2_ON ib_byp vstack_m VDDM VDDL VSS pa_bypass
 
 * main stack gate divider from VDD, 50 kohm
-* taps at 0.89 and 0.57 of VDD put about 1.1 V on each device
+* Taps at 0.93 and 0.61 of VDD give the bottom device the most DC and the top one the least,
+* because the stiff middle gate puts the larger share of the swing on the top two. At 0.89 and
+* 0.57 the top device reached 2.29 V at ff with high passives, and ss_hot lost 0.7 dB of P1dB.
 * 12 kohm behind each tap and 4 pF recover within 0.2 us from the gate charge that HP turn-on draws
-xrv1 VDD vstack2 VSS sky130_fd_pr__res_high_po w=1 l=15
+xrv1 VDD vstack2 VSS sky130_fd_pr__res_high_po w=1 l=9.2
 xrv2 vstack2 vstack1 VSS sky130_fd_pr__res_high_po w=1 l=43.5
-xrv3 vstack1 VSS VSS sky130_fd_pr__res_high_po w=1 l=78
+xrv3 vstack1 VSS VSS sky130_fd_pr__res_high_po w=1 l=83.8
 xcv1 vstack1 VSS sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 xcv2 vstack2 VSS sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 

@@ -32,6 +32,11 @@ xr3 VSTACK2 g3 VSS sky130_fd_pr__res_high_po w=0.35 l=19
 xcm2 d2 d1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcm3 OUT d2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
+* off-state bleed
+* With the stack off, d1 floats up to about the first tap, 2.2 to 2.25 V at 3.6 V. 93 kohm pulls
+* it to 1.7 to 1.8 V in LP and OFF and costs 12 uA in HP.
+xrbl d1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
+
 * input coupling, 4 pF
 xcin IN g1 sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 

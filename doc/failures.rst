@@ -105,3 +105,15 @@ Undrawable resistor widths
    res_high_po at w=1 and w=2 is not one of the kit's drawn widths (0.35, 0.69, 1.41, 2.85 and
    5.73 um). The LP core's resistors moved to 0.69 and 2.85 um, with lengths that keep their
    values within 0.3 %.
+
+Top device overstressed with high passives
+   Run once at crossed corners (doc/crossed_corners.rst), the top device of the main stack
+   reached 2.29 V at 3.6 V, -40 C and high passives, where the gain expands before it compresses
+   and P1dB lands at 19.2 dBm (hp_stress). The stack taps moved from 0.89 and 0.57 to 0.93 and
+   0.61 of VDD, which gives the bottom device more DC and the top device less.
+
+Off stack overstressed by the higher taps
+   With the stack off in LP and OFF, its middle node floats up to about the first tap, so the
+   higher taps put 2.19 V (ff_cold) and 2.25 V (ff_hot) of DC across the off bottom device, and
+   lp_vds_peak_v read 2.22 V at ff_cold (hp_stress). A 93 kohm bleed from that node to VSS holds it
+   at 1.7 to 1.8 V, and lp_vds_peak_v is now 1.95 V at ff_cold and 2.01 V at ff_hot (hp_stress).
