@@ -1,16 +1,20 @@
 lpcore_gain: bypass branch between 50 ohm ports, small-signal LP gain at 900 MHz on the drawn core
 
+.include ../circuits/pa_bias.spice
 .include ../circuits/pa_bypass.spice
 
 * supplies
 vvddm VDDM 0 {vddl}
 vvddl VDDL 0 {vddl}
+vlevel on_level 0 {vddl}
 
-* 20 uA bias reference, delivered into IBIAS by a kit pfet mirror as the bias block does
-iref ref 0 20u
-xmref ref ref VDDL VDDL sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmout mirror_out ref VDDL VDDL sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-vibias mirror_out IBIAS 0
+* LP bias leg of the bias block, with its enables held by kit buffers as pa_chip drives them
+xbias EN_REF EN_HP EN_LP DET_EN ib_drv ib_main bias_out ib_det VDDL 0 pa_bias
+vibias bias_out IBIAS 0
+xbuf_ref on_level 0 0 VDDL VDDL EN_REF sky130_fd_sc_hd__buf_2
+xbuf_lp on_level 0 0 VDDL VDDL EN_LP sky130_fd_sc_hd__buf_2
+xbuf_hp 0 0 0 VDDL VDDL EN_HP sky130_fd_sc_hd__buf_2
+xbuf_det 0 0 0 VDDL VDDL DET_EN sky130_fd_sc_hd__buf_2
 
 * stack gate divider from VDDM, as in the core
 xrv1 VDDM VSTACK 0 sky130_fd_pr__res_high_po w=1 l=20.5
@@ -18,7 +22,6 @@ xrv2 VSTACK 0 0 sky130_fd_pr__res_high_po w=1 l=117
 xcv VSTACK 0 sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
 * arms held by kit buffers: S1 on, S2 off
-vlevel on_level 0 {vddl}
 xbuf_s1 on_level 0 0 VDDL VDDL S1_ON sky130_fd_sc_hd__buf_2
 xbuf_s2 0 0 0 VDDL VDDL S2_ON sky130_fd_sc_hd__buf_2
 

@@ -175,9 +175,10 @@ read by one fresh reviewer. The findings keep the review's own numbers.
      - serious
      - Bottom device and replica at 0.25 um (600 um), so that the stack holds the replica's
        ratio within about 5 %. The HP legs add a Vgs/R current that falls with temperature to
-       the reference copy. Main stack 4.8 mA at tt, -18 % to +25 % over the corners (the
-       budget's 20 % is missed at both fast corners, which the resistor corners set); ff_hot
-       6.0 mA against 7.2 mA in the first build.
+       the reference copy. VDD draws 5.0 mA at tt and 4.2 to 6.3 mA over the corners, 17 % below
+       to 24 % above typical (bias_startup, every corner). The budget's 20 % is missed at both
+       fast corners, which the resistor corners set. ff_hot draws 6.3 mA against 7.2 mA in the
+       first build. HP P1dB is 15.2 dBm or more at every corner (hp_sweep).
      - hp_sweep at every corner (hp_p1db, hp_pae, gain deviation at 5 and 11 dBm);
        bias_startup prints vdd_ma and vddm_ma; hp_idle_mismatch (8 samples, sigma over mean).
      - fixed
@@ -187,16 +188,18 @@ read by one fresh reviewer. The findings keep the review's own numbers.
      - serious
      - two_tone bench on pa_core at every corner, HP at 5 dBm and LP at -5 dBm per tone out.
        The main stack's class AB was made shallower (1:72 at 61 uA) once two_tone showed
-       -25.3 dBc at ss_hot with the first flat bias.
+       -25.3 dBc at ss_hot with the first flat bias. The worst is now -29.9 dBc (HP) and
+       -31.2 dBc (LP), both at ss_hot (two_tone, every corner).
      - two_tone (project rows hp_imd3_transistor, lp_imd3_transistor); the model's reference.
      - fixed
    * - 12
      - With a flat bias the fast corners compress by voltage near 18 dBm, where three devices
        share 3.6 V plus 3 V of swing, and the bottom device already took 2.02 of 5.4 V.
      - serious
-     - Middle gate cap 1.1 to 1.6 pF, so that the bottom device takes less of the swing at
-       every corner. The fast corners' P1dB stays between 15.9 and 17.9 dBm, where the worst
-       RF device reaches about 2.1 V.
+     - Middle gate cap 1.1 to 1.6 pF, so that the bottom device takes less of the swing, and
+       stack taps at 0.93 and 0.61 of VDD, which give it the most DC. A 93 kohm bleed holds the
+       off stack's middle node near 1.7 V in LP and OFF. The fast corners' P1dB is 16.2 and
+       17.9 dBm, where the worst RF device reaches 2.09 V (hp_stress, ff_cold and ff_hot).
      - hp_stress at ff_cold and ff_hot (hp_vds_peak), with rf_vds_peak_v and drain_swing_v.
      - fixed
    * - 13
@@ -229,8 +232,8 @@ read by one fresh reviewer. The findings keep the review's own numbers.
      - A 20 % window on quiescent current cannot also hold gain within 3 dB, and each 0.1 mA
        more at ff_hot costs about 0.12 points of PAE.
      - minor
-     - The gain spread is printed. ff_hot's stack current fell from 7.2 to 6.0 mA, and its PAE at
-       13 dBm rose from 26.1 to 27.0 %.
+     - The gain spread is printed (23.9 to 26.9 dB). ff_hot's VDD current fell from 7.2 to
+       6.3 mA, and its PAE at 13 dBm rose from 26.1 to 27.3 % (hp_sweep, bias_startup).
      - hp_sweep gain and PAE at every corner.
      - fixed
    * - 17
@@ -238,7 +241,7 @@ read by one fresh reviewer. The findings keep the review's own numbers.
        the second harmonic at about -13 dBc.
      - minor
      - sparams prints hp_s11_db and lp_s11_db, and hp_sweep prints h2_dbc and h3_dbc at
-       13 dBm. The new bottom device raised HP S11 to about -9 dB. H2 is about -10 dBc at
-       13 dBm output, which the datasheet states; no row limits it.
+       13 dBm. HP S11 is -7.8 to -9.1 dB with the new bottom device. H2 is -9.7 to -10.9 dBc at
+       13 dBm output (hp_sweep, every corner). No row limits either.
      - sparams, hp_sweep.
-     - open (H2 stated, not improved)
+     - open (printed, not improved)

@@ -60,9 +60,10 @@ IMD3 lost with the flat bias
    0.3 um bottom device expanded by up to 1.2 dB before compressing. More main current alone
    (1.4 times) brought ss_hot to -28.0 dBc, and 1.75 times sagged ff_hot's gain to a 12.1 dBm
    P1dB. More driver current helped by 0.7 dB but cost ff_hot 0.9 points of PAE. The bottom
-   device is now 0.25 um long and 600 um wide, and the replica runs 61 uA at 1:72 (4.8 mA at
-   tt). IMD3 is -29.3 dBc at ss_hot and -30.1 dBc at ss_cold, and ss_hot's P1dB is 14.6 dBm
-   (two_tone and hp_sweep, each corner).
+   device is now 0.25 um long and 600 um wide, and the replica runs 61 uA at 1:72 (5.0 mA from
+   VDD at tt). IMD3 was then -29.3 dBc at ss_hot and -30.1 dBc at ss_cold with a 14.6 dBm P1dB at
+   ss_hot. With the later stack taps it is -29.9 and -30.7 dBc, and P1dB 15.2 dBm (two_tone and
+   hp_sweep, each corner).
 
 Driver current spread over mismatch
    With a single 1.28 um replica at 1:75, the driver's quiescent current spread from 2.2 to

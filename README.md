@@ -16,31 +16,59 @@ RFIN -----+                                                                     
 MODE, TEST, CLK, RST_N --> pa_ctrl --> arms and bias enables      comparator (VTHP, VTHN) --> PASS, DONE
 ```
 
-## Results at typical
+## Results
 
-Schematic figures at tt (3.3 V, 1.8 V, 27 C), each from the named bench of `signoff run
-signoff/pa.toml`. The sign-off table with every corner is build/signoff/pa/spec/table.md after a
-run.
+Every figure below is from one CI run of `signoff run signoff/pa.toml` (and signoff/lpcore.toml
+for the last row) at the five locked corners. The benches that run pa_core or pa_chip simulate
+the schematic of every block but pa_lpcore, which is Magic's extraction of the drawn core with its
+gate fingers merged. threshold runs the detector and comparator schematics alone, and
+lpcore_gain runs the extracted core with its inductors and the bias block. A run leaves the whole table in
+build/signoff/pa/spec/table.md.
 
-| Figure | HP | LP | Bench |
+| Row | Limit | Worst | Corner | Netlist |
+|---|---|---|---|---|
+| function_typ, smaller gain at -25 dBm | 0 dB or more | 14.6 dB | tt | schematic, extracted LP core |
+| function, PASS bits from HP and from off | 3 | 3 | every corner | schematic, extracted LP core |
+| function_mismatch, 8 samples | 3 | 3 | tt, every sample | schematic, extracted LP core |
+| bias_startup | 2 us or less | 0.72 us | ss_hot | schematic, extracted LP core |
+| hp_p1db | 14 dBm or more | 15.2 dBm | ss_hot | schematic, extracted LP core |
+| hp_vds_peak, at the larger of P1dB and 14 dBm | 2.2 V or less | 2.09 V | ff_hot | schematic, extracted LP core |
+| hp_pae at 13 dBm | 25 % or more | 27.3 % | ff_hot | schematic, extracted LP core |
+| hp_bypass_delta | 0.3 dB or less | 0.18 dB | ff_cold | schematic, extracted LP core |
+| hp_p1db_stretch (stretch) | 17 dBm or more | 16.8 dBm, missed | tt | schematic, extracted LP core |
+| lp_pae at 3 dBm | 10 % or more | 19.6 % | ff_hot | schematic, extracted LP core |
+| lp_idle | 3 mA or less | 2.78 mA | tt | schematic, extracted LP core |
+| lp_gain_stretch (stretch) | 10 dB or more | 12.7 dB | ss_hot | schematic, extracted LP core |
+| hp_k, hp_delta | K above 1, delta below 1 | 3.40, 0.55 | ss_cold, ss_hot | schematic, extracted LP core |
+| lp_k, lp_delta | K above 1, delta below 1 | 6.05, 0.953 | ff_cold, ff_hot | schematic, extracted LP core |
+| hp_imd3_transistor (project), 5 dBm per tone | -28 dBc or less | -29.9 dBc | ss_hot | schematic, extracted LP core |
+| lp_imd3_transistor (project), -5 dBm per tone | -28 dBc or less | -31.2 dBc | ss_hot | schematic, extracted LP core |
+| hp_idle_mismatch (project), sigma over mean | 0.067 or less | 0.052 | tt | schematic, extracted LP core |
+| arm_overlap (project) | 0 ns | 0 ns | every corner | schematic, extracted LP core |
+| threshold_error (stretch) | within 1.5 dB | 1.25 dB | ff_hot | schematic |
+| lp_core_gain (project, signoff/lpcore.toml) | 10 dB or more | 12.5 dB | ss_hot | extracted LP core, schematic bias |
+
+The model, logic and flow rows are not built yet and stand in signoff/pending. The typical
+figures, from the same run, are these.
+
+| Figure at tt | HP | LP | Bench |
 |---|---|---|---|
-| Small-signal gain | 23.0 dB | 14.9 dB | hp_sweep, lp_sweep |
-| Output P1dB | 17.3 dBm | 3.1 dBm | hp_sweep, lp_sweep |
-| PAE, all supplies | 30.8 % at 13 dBm | 25.0 % at 3 dBm | hp_sweep, lp_sweep |
-| Main drain swing at P1dB | 2.28 V | | hp_sweep |
-| Gain at -25 dBm, logic acting | 23.3 dB | 14.8 dB | tone |
-| Lowest K, highest delta, 0.1 to 3 GHz | 2.84, 0.50 | 12.9, 0.95 | sparams |
-| P1dB change with the bypass branch | 0.056 dB | | bypass_load |
-| Quiescent current, all supplies | | 2.76 mA | lp_idle |
-| Bias settling, worse of power-up and re-enable | 0.52 us | | bias_startup |
-| Self-test PASS bits from HP and from off | 3 of 3 | | selftest |
-| Detector threshold error | 0.0 dB | | threshold |
+| Small-signal gain | 25.4 dB | 14.8 dB | hp_sweep, lp_sweep |
+| Output P1dB | 16.8 dBm | 2.9 dBm | hp_sweep, lp_sweep |
+| PAE, all supplies | 30.6 % at 13 dBm | 24.7 % at 3 dBm | hp_sweep, lp_sweep |
+| IMD3, 4 MHz spacing | -35.0 dBc at 5 dBm per tone | -36.9 dBc at -5 dBm per tone | two_tone |
+| Gain deviation at 5 and 11 dBm output | -0.16 dB, -0.06 dB | | hp_sweep |
+| Second and third harmonic at 13 dBm | -10.0 dBc, -34.2 dBc | | hp_sweep |
+| Input return loss at 900 MHz | -8.4 dB | -16.7 dB | sparams |
+| Quiescent current | 5.0 mA (VDD), 3.0 mA (VDDM) | 2.78 mA, all supplies | bias_startup, lp_idle |
 
-Over all five corners every row of the specification that is built is met except HP P1dB at
-the fast corners: 11.9 dBm at ff_cold and 12.9 dBm at ff_hot against 14 dBm, where the main
-stack's gain sags from small signals on. That row is on the pending list with the attempts so
-far in doc/failures.rst. The HP output match is a shunt L and series C, so it passes the second
-harmonic (about -13 dBc at -25 dBm input, tone at tt); the benches count the 900 MHz component.
+The HP output match is a shunt L and series C, so it passes the second harmonic, and the benches
+count the 900 MHz component. The main stack's quiescent current runs from 4.2 mA (ss_cold) to
+6.3 mA (ff_hot) against 5.0 mA at tt (bias_startup, VDD current with the stack divider), which is
+within 17 % below and 24 % above typical. The bias budget's 20 % is missed at the fast corners,
+because the HP bias legs follow the poly sheet resistance. Run once at corners that cross the
+passives against the transistors, that dependence costs HP P1dB at 3.0 V and 85 C with low
+passives (doc/crossed_corners.rst), which stands in signoff/pending.
 
 ## Blocks
 
@@ -124,7 +152,7 @@ gate fingers merged by tools/merge_fingers.py, which keeps every extracted capac
 | bias_startup | pa_core, supplies ramped from 0 in HP, then off and HP | settle_us, the worse of power-up and re-enable; vdd_ma and vddm_ma in HP |
 | selftest | pa_chip, TEST from HP and from off | pass_bits, detector voltages |
 | threshold | detector and comparator, RF stepped | threshold_error_db |
-| lpcore_gain | pa_bypass alone between 50 ohm ports (signoff/lpcore.toml) | gain_db |
+| lpcore_gain | pa_bypass with the bias block, between 50 ohm ports (signoff/lpcore.toml) | gain_db, ibias_ua |
 
 The sweeps, stress, two-tone, bias, bypass and S-parameter benches hold each control pin with a kit
 buf_2 from a static level, because the logic does not act during them (see doc/design_review.rst).
