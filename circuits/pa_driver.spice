@@ -32,8 +32,8 @@ xrf OUT fb VSS sky130_fd_pr__res_high_po w=2 l=2.5
 xcf fb g1 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * bias replica, 1:12, two fingers of the stack
-* 270 uA sets about 3.3 mA in the stack. A 1.28 um replica at 1:75 gave the driver's current a
-* sigma of 20 % over mismatch.
+* 270 uA sets about 3.0 mA in the stack at tt. A 1.28 um replica at 1:75 gave the driver's
+* current a sigma of 20 % over mismatch.
 xmr IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xcr IBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xrb IBIAS g1 VSS sky130_fd_pr__res_high_po w=1 l=28

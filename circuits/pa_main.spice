@@ -5,7 +5,7 @@
 * The bottom device is 0.25 um long, so that its current follows its 1.1 V drain about as little
 * as the replica's follows its 0.75 V. At 0.15 um the stack ran at 1.07 to 1.75 times the
 * replica's ratio over the corners, and at 0.3 um its gain expanded enough to cost 3 dB of IMD3.
-* 600 um keeps the gate drive of the 480 um short device.
+* 600 um keeps most of the 480 um short device's gate drive.
 xm1 d1 g1 VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=0.25 nf=144 ad=87.0 as=88.2 pd=641.8 ps=650.7
 xm2 d2 g2 d1 d1 sky130_fd_pr__nfet_01v8 w=480 l=0.15 nf=96 ad=69.6 as=71.05 pd=507.8 ps=518.4
 xm3 OUT g3 d2 d2 sky130_fd_pr__nfet_01v8 w=480 l=0.15 nf=96 ad=69.6 as=71.05 pd=507.8 ps=518.4

@@ -75,7 +75,7 @@ yet and the item stands in signoff/pending.
      - bypass_load and model ran over their CPU budgets.
      - minor
      - bypass_load sweeps 1 dB steps through P1dB only, after two small-signal steps.
-     - CPU times in the CI log.
+     - run times of each bench, from the run folders of a CI run (build/signoff/pa/spec).
      - fixed for bypass_load; model open
 
 
@@ -146,7 +146,8 @@ These faults were found in the first build's own runs and reviewed in the same w
        held by its own kit buf_2, since no logic acts during them; tone, selftest and lp_idle run
        pa_chip. The threshold bench runs the detector and comparator alone, with RFOUT driven
        through 50 ohm.
-     - CPU times in the CI log; selftest still takes 7 to 9 minutes a run.
+     - run times from the run folders of a CI run; selftest still takes 3 to 3.5 minutes a run
+       (CI run, every corner), over its 2-minute budget.
      - changed bench plan
 
 
@@ -217,7 +218,8 @@ read by one fresh reviewer. The findings keep the review's own numbers.
      - The benches simulate Magic's extraction with its fingers merged (tools/merge_fingers.py),
        which keeps every extracted capacitor. lp_sweep at tt took 279 s finger by finger and
        82 s merged, against 79 s on the schematic, with the same figures.
-     - lpcore.toml (lvs, pex); CPU of every bench in the CI log; tests/test_merge_fingers.py.
+     - lpcore.toml (lvs, pex); run times from the run folders of a CI run (lp_sweep 38 to
+       41 s a corner); tests/test_merge_fingers.py.
      - fixed
    * - 15
      - The bottom bypass pocket's diode sat on b1, an internal node, so it could not move to

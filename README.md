@@ -156,8 +156,8 @@ gate fingers merged by tools/merge_fingers.py, which keeps every extracted capac
 
 The sweeps, stress, two-tone, bias, bypass and S-parameter benches hold each control pin with a kit
 buf_2 from a static level, because the logic does not act during them (see doc/design_review.rst).
-hp_idle_mismatch runs bias_startup over 8 mismatch samples at tt and bounds the main stack's
-quiescent current to a sigma of 6.7 % of its mean, so that three sigma stays inside the bias
+hp_idle_mismatch runs bias_startup over 8 mismatch samples at tt and bounds the VDD current in
+HP, nearly all of it the main stack's, to a sigma of 6.7 % of its mean, so that three sigma stays inside the bias
 budget's 20 %. The model, its benches, the logic's reset test and flow, and the planted faults
 that need them are not built yet; signoff/pending lists them. doc/crossed_corners.rst records one
 run of each block's shortest bench at corners that cross the locked ones.
