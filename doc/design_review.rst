@@ -74,9 +74,11 @@ yet and the item stands in signoff/pending.
    * - 9
      - bypass_load and model ran over their CPU budgets.
      - minor
-     - bypass_load sweeps 1 dB steps through P1dB only, after two small-signal steps.
+     - bypass_load sweeps 1 dB steps through P1dB only, after two small-signal steps. The model
+       bench runs its coarse sweeps in one ngspice run and its fine sweeps, 0.25 dB steps within
+       2 dB of each coarse P1dB, in a second, so the kit's models load twice a corner.
      - run times of each bench, from the run folders of a CI run (build/signoff/pa/spec).
-     - fixed for bypass_load; model open
+     - fixed
 
 
 Found while building the first cut
@@ -119,8 +121,9 @@ These faults were found in the first build's own runs and reviewed in the same w
      - A signed model P1dB error passes however low the model reads.
      - serious
      - hp_p1db_error_db and lp_p1db_error_db are absolute differences.
-     - the model bench's script tests, with the model 2 dB high and 2 dB low.
-     - open (model not built)
+     - tests/test_model_measure.py runs the model in Icarus with its table 2 dB high and 2 dB
+       low against the same stage's fine sweep, and both read 2.0 dB, over the 0.5 dB bar.
+     - fixed
    * - B5
      - Switch devices with p-wells tied to their sources forward-bias a drain junction when the
        HP swing across an off device exceeds 0.6 V.
@@ -246,4 +249,67 @@ read by one fresh reviewer. The findings keep the review's own numbers.
        13 dBm. HP S11 is -7.8 to -9.1 dB with the new bottom device. H2 is -9.7 to -10.9 dBc at
        13 dBm output (hp_sweep, every corner). No row limits either.
      - sparams, hp_sweep.
+     - open (printed, not improved)
+
+
+Found while building the model, logic and flow
+----------------------------------------------
+
+These were found while the model, the logic bench, the reset test and the flow were built and
+run, and are reviewed in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - M1
+     - The older RTL bench never raised TEST during a break. A slip that takes a test's start
+       only outside a break (``start && !breaking``) loses a TEST raised while MODE changes, so
+       no test runs and DONE never rises, and that bench passed it.
+     - serious
+     - The logic bench raises TEST in three kinds of break, from OFF, LP and HP, and with MODE
+       changed during the test.
+     - logic (logic_bench); planted fault test_lost_in_break.
+     - fixed
+   * - M2
+     - The plan says EN_REF stays high whenever MODE is not OFF or TEST is high. pa_ctrl takes
+       TEST as a request, so with MODE at OFF and TEST still high after DONE, EN_REF falls one
+       clock after DONE.
+     - minor
+     - None to the RTL. No block needs the reference in OFF once the test is done, and the next
+       rising TEST raises EN_REF again. The logic bench holds EN_REF to the RTL's rule, high
+       through every break and test and whenever MODE is LP or HP.
+     - logic (logic_bench).
+     - accepted
+   * - M3
+     - A test raised less than 40 clocks after EN_REF rose (just after MODE left OFF) also waits
+       until 40 clocks after that rise, not only a test that finds EN_REF low.
+     - minor
+     - None. The wait gives the reference its full settling time in both cases. The logic bench
+       checks that the OFF decision comes at least 56 clocks after EN_REF rose, and that a
+       test from a settled reference does not wait.
+     - logic (logic_bench).
+     - accepted
+   * - M4
+     - With a stage that never compresses, the model bench stopped without a figure, so a
+       planted bias fault read "not measured" on every model row instead of the IMD3 that
+       shows it.
+     - minor
+     - The bench leaves out only the figures that the data can't give and says why. It exits
+       non-zero when a simulation fails or a file can't be read.
+     - model; planted fault main_bias_mirror_tenth (hp_imd3).
+     - fixed
+   * - M5
+     - The macro draws about 0.3 mA in OFF (88 uA from VDD, 40 uA from VDDM and 194 uA from
+       VDDL at tt, model bench). The stack-gate dividers on VDD and VDDM have no power-down, and
+       both switch arms' channel dividers on VDDL conduct while their arms are off.
+     - minor
+     - None yet. No row bounds the OFF current, and the datasheet prints it at every corner.
+     - model (off_idle_ua).
      - open (printed, not improved)

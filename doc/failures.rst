@@ -118,3 +118,18 @@ Off stack overstressed by the higher taps
    higher taps put 2.19 V (ff_cold) and 2.25 V (ff_hot) of DC across the off bottom device, and
    lp_vds_peak_v read 2.22 V at ff_cold (hp_stress). A 93 kohm bleed from that node to VSS holds it
    at 1.7 to 1.8 V, and lp_vds_peak_v is now 1.95 V at ff_cold and 2.01 V at ff_hot (hp_stress).
+
+Model bench stopped by a stage that never compresses
+   With the main bias mirror at a tenth of its width (the planted fault main_bias_mirror_tenth),
+   the HP gain starts at 9.0 dB and expands with drive, so the coarse sweep never falls 1 dB
+   below it. The first model bench stopped there and printed nothing, so every model row read
+   "not measured" instead of the IMD3 that shows the fault. The bench now leaves out only the
+   figures that the data can't give, says why on its error output, and still fills the tables
+   and runs the two tones. It exits non-zero only when a simulation fails or a file can't be
+   read. With the fault the model's HP IMD3 reads -16.4 dBc at tt (model bench, tt).
+
+Icarus string comparisons
+   The model's driver compared string variables filled by ``$value$plusargs``, which Icarus 13
+   compiles but evaluates with "operand width mismatch" errors, so every mode read as the first
+   branch of the case. The names are now packed vectors, which Icarus compares with string
+   literals as numbers, and the driver checks the decoded mode on every step.

@@ -118,6 +118,9 @@ the test command prints.
 | `make layout` | draws pa_lpcore (build/gds), extracts it with Magic and merges its gate fingers (build/extracted) |
 | `make layout-png` | redraws doc/pa_lpcore_layout.png from the GDS |
 | `make rtl` | compiles pa_ctrl for ngspice's d_cosim |
+| `make model` | compiles pa_model with its sweep and two-tone driver |
+| `make vswr` | the load-mismatch sweep at 3.6 V and both fast corners, outside CI (build/vswr) |
+| `make datasheet-plots RUN=...` | redraws the datasheet's curves from a sign-off run's spec folder |
 | `make test-rtl`, `make test-py` | the logic bench in Icarus, the measurement tests |
 
 Run one bench at one corner while designing, for example
@@ -153,11 +156,45 @@ gate fingers merged by tools/merge_fingers.py, which keeps every extracted capac
 | selftest | pa_chip, TEST from HP and from off | pass_bits, detector voltages |
 | threshold | detector and comparator, RF stepped | threshold_error_db |
 | lpcore_gain | pa_bypass with the bias block, between 50 ohm ports (signoff/lpcore.toml) | gain_db, ibias_ua |
+| model | pa_core stepped per mode, then pa_model in Icarus | hp_imd3_dbc, lp_imd3_dbc, hp_p1db_error_db, lp_p1db_error_db, per-mode idle currents, off_gain_db |
+| logic | pa_ctrl and pa_model in Icarus, stand-in tables, behavioural detector | failures, checks, test_time_off_us, test_time_hp_us |
+| reset | pa_ctrl in Icarus from reset, seeded inputs | unknown_outputs |
+| flow | pa_ctrl through the stock OpenROAD flow on sky130hd | setup_slack_ns, hold_slack_ns, route_violations, area_um2 |
 
 The sweeps, stress, two-tone, bias, bypass and S-parameter benches hold each control pin with a kit
 buf_2 from a static level, because the logic does not act during them (see doc/design_review.rst).
 hp_idle_mismatch runs bias_startup over 8 mismatch samples at tt and bounds the VDD current in
 HP, nearly all of it the main stack's, to a sigma of 6.7 % of its mean, so that three sigma stays inside the bias
-budget's 20 %. The model, its benches, the logic's reset test and flow, and the planted faults
-that need them are not built yet; signoff/pending lists them. doc/crossed_corners.rst records one
-run of each block's shortest bench at corners that cross the locked ones.
+budget's 20 %. doc/crossed_corners.rst records one run of each block's shortest bench at corners
+that cross the locked ones.
+
+## Model
+
+model/pa_model.sv is a real-number complex-envelope model of the whole PA. The output envelope is
+the input envelope times 10^(G(P)/20) and turned by Phi(P), where P is the available input power
+and G and Phi are the active mode's AM-AM gain and AM-PM phase, read from a table and interpolated
+by monotone cubic segments. The mode is decoded from the arms and enables that pa_ctrl drives, and
+any other state, OFF included, passes the off-state leakage from its own table. Envelopes are in
+sqrt(mW), so that |a|^2 is the power in mW.
+
+The tables are never committed. At each corner the model bench (benches/model.py) steps pa_core
+in HP and LP through 2 dB steps from -25 dBm, with two small-signal steps below, and in OFF at -20
+and -8 dBm, and writes one table per mode into its run folder. It then sweeps each mode again in
+0.25 dB steps within 2 dB of the coarse P1dB for the transistors' own P1dB, and runs the model in
+Icarus for a single-tone sweep (the model's P1dB) and for two tones 4 MHz apart, from which it
+takes IMD3 at 5 dBm (HP) and -5 dBm (LP) output per tone. The P1dB errors are absolute
+differences. `make signoff` and `make check` print the model's IMD3 beside the two_tone bench's
+transistor figure at each corner (tools/model_gap.py), which shows how far the memoryless model
+can be trusted.
+
+## Logic
+
+The logic bench (benches/logic_tb.sv) runs pa_ctrl with pa_model and a behavioural detector and
+comparator in Icarus. It sweeps the input power in both modes, changes MODE through every pair of
+states and code 11, raises TEST from OFF, LP, HP and during breaks, resets in the middle of a test,
+and checks every break-before-make interval, EN_REF, every PASS bit and DONE, with the part intact
+and with each path broken. Its tables are a smooth stand-in written by benches/logic_tables.py at
+run time, because no analog corner bears on the logic. The reset test (benches/reset_tb.sv) fails
+on any unknown output from reset on, and the flow (benches/flow.sh) runs pa_ctrl through the stock
+OpenROAD flow on sky130hd at 20 MHz with the slow and fast libraries and a 5 % derate
+(flow/config.mk, flow/constraint.sdc).
