@@ -24,7 +24,7 @@ vvp -n logic_tb.vvp "${arguments[@]}" > sim.log 2>&1 || { cat sim.log >&2; echo 
 grep '^FAIL' sim.log | head -40 || true
 
 # Each figure exactly once; the bench prints them only after its last check
-for name in test_time_off_us test_time_hp_us checks failures; do
+for name in test_time_off_us test_time_hp_us mode_change_us checks failures; do
     lines=$(grep -E "^$name = -?[0-9]+(\.[0-9]+)?$" sim.log) && [[ $(wc -l <<< "$lines") == 1 ]] \
         || { echo "logic: no single $name line in sim.log" >&2; exit 1; }
     echo "$lines"

@@ -254,6 +254,9 @@ module logic_tb;
         expect_envelope(state, what);
     endtask
 
+    // Longest time from a MODE change to the new mode's arms, over every change into LP or HP
+    realtime mode_change_worst = 0.0;
+
     // One MODE change; between LP and HP the break must be exactly the specified eight clocks
     task automatic set_mode(input logic [1:0] code, input logic [1:0] state, input string what);
         logic [1:0] previous;
@@ -269,12 +272,18 @@ module logic_tb;
         if (previous == HP && state == LP)
             check(lp_rise - hp_fall >= BREAK_CLOCKS * PERIOD - 0.01 && lp_rise - hp_fall <= (BREAK_CLOCKS + 1) * PERIOD,
                   $sformatf("%s: break of %0.1f ns", what, lp_rise - hp_fall));
-        if (state == LP && previous != LP)
+        if (state == LP && previous != LP) begin
             check(lp_rise > changed && lp_rise - changed <= 16 * PERIOD,
                   $sformatf("%s: LP arms rose %0.1f ns after MODE", what, lp_rise - changed));
-        if (state == HP && previous != HP)
+            if (lp_rise - changed > mode_change_worst)
+                mode_change_worst = lp_rise - changed;
+        end
+        if (state == HP && previous != HP) begin
             check(hp_rise > changed && hp_rise - changed <= 16 * PERIOD,
                   $sformatf("%s: HP arms rose %0.1f ns after MODE", what, hp_rise - changed));
+            if (hp_rise - changed > mode_change_worst)
+                mode_change_worst = hp_rise - changed;
+        end
     endtask
 
     // Power sweep at 900 MHz in one state, 1 dB a clock
@@ -580,6 +589,7 @@ module logic_tb;
 
         $display("test_time_off_us = %0.3f", test_time_off / 1000.0);
         $display("test_time_hp_us = %0.3f", test_time_hp / 1000.0);
+        $display("mode_change_us = %0.3f", mode_change_worst / 1000.0);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;
