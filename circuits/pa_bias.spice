@@ -65,8 +65,8 @@ xn_kick pgate kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.121
 * HP legs
 * The reference alone runs from 34 uA at ss_cold to 71 uA at ff_hot, because constant gm follows
 * 1/R^2 and the mobility. We add a Vgs/R current, which falls with temperature, to a copy of it in
-* one lvt pfet diode, and both HP pins mirror the sum. The lvt diode leaves the follower below it
-* 0.3 V of drain at ss_cold.
+* one lvt pfet diode, and the driver's pin mirrors the sum. The lvt diode leaves the follower below
+* it 0.3 V of drain at ss_cold. The main pin has its own reference below.
 xn_hp_bottom hp_copy_mid nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn_hp_top hp_drain nbias hp_copy_mid VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
 xn_hp_switch hp_gate hp_on hp_drain VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -90,9 +90,35 @@ xn_ctat_follower hp_gate ctat_top ctat_source VSS sky130_fd_pr__nfet_01v8_lvt w=
 xr_ctat ctat_source VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
 xn_ctat_clamp ctat_top hp_off VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* HP main reference
+* No resistor sets the main leg, so its current does not follow the sheet resistance. At equal
+* currents the diode and the eight times wider shift device put about 3 U_T across the bottom
+* device of a self-cascode, and the loop settles where that drop meets the self-cascode's
+* inversion level. The current is then a multiple of the nfets' specific current (mu Cox U_T^2
+* W/L), which moves little with temperature. With the main leg on the sum above, the stack drew
+* 6.0 mA at 85 C with low resistors against 4.2 mA with high ones, and HP P1dB fell to 12.6 dBm.
+xp_scm_a scm_g scm_pg VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+xp_scm_b scm_pg scm_pg VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+xp_scm_c scm_h scm_pg VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+xn_scm_top scm_g scm_g scm_x VSS sky130_fd_pr__nfet_01v8 w=24 l=2 nf=6 ad=6.96 as=6.96 pd=51.48 ps=51.48
+xn_scm_bottom scm_x scm_g VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=2 nf=6 ad=6.96 as=6.96 pd=51.48 ps=51.48
+xn_scm_shift scm_pg scm_h scm_x VSS sky130_fd_pr__nfet_01v8 w=320 l=1 nf=80 ad=92.8 as=92.8 pd=686.4 ps=686.4
+xn_scm_diode scm_h scm_h VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8
+
+* main reference power-down
+xp_scm_park scm_pg hp_on VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn_scm_park_gate scm_g hp_off VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn_scm_park_diode scm_h hp_off VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* main reference start-up, as for the constant-gm core
+xp_scm_kick scm_kick hp_off VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn_scm_sense scm_kick scm_g VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_scm_kick_park scm_kick hp_off VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn_scm_kick scm_pg scm_kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * HP outputs
-* 2.4 times the diode for the main replica, 10.5 times for the driver's
-xp_main_out IB_MAIN hp_gate VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
+* 3 times the main reference's branch for the main replica, 10.5 times the diode for the driver's
+xp_main_out IB_MAIN scm_pg VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=60 l=2 nf=12 ad=17.4 as=17.4 pd=127 ps=127
 xn_main_clamp IB_MAIN hp_off VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp_drive_out IB_DRV hp_gate VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=210 l=2 nf=42 ad=60.9 as=60.9 pd=444.36 ps=444.36
 xn_drive_clamp IB_DRV hp_off VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

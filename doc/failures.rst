@@ -133,3 +133,16 @@ Icarus string comparisons
    compiles but evaluates with "operand width mismatch" errors, so every mode read as the first
    branch of the case. The names are now packed vectors, which Icarus compares with string
    literals as numbers, and the driver checks the decoded mode on every step.
+
+HP P1dB low with low passives at 3.0 V and 85 C
+   Run at corners that cross the passives against the transistors, HP P1dB read 12.6 dBm at ss,
+   3.0 V, 85 C with low resistors and capacitors, and 13.7 dBm at ff with the same (hp_sweep,
+   ss_hot_rclow and ff_hot_lv). The main stack's bias leg was a copy of the constant-gm
+   reference plus a Vgs/R current, and together they follow the poly sheet resistance at about
+   1/R\ :sup:`1.5`, so with low resistors the stack idled at 6.1 mA, near class A, and its gain
+   sagged from small signals on. Re-mixing the reference copy and the Vgs/R current, in a scratch
+   operating-point deck over all eleven corners, never brought the ss_hot_rclow current below
+   1.28 times ss_hot's. The main leg now has its own reference with no resistor in it, a
+   self-cascode loop whose current is a multiple of the nfets' specific current. The stack idles
+   at 4.26 mA at ss_hot_rclow against 4.24 mA at ss_hot, and HP P1dB is 14.74 and 14.70 dBm at
+   the two crossed corners (hp_sweep). The driver's leg is unchanged.

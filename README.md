@@ -78,7 +78,7 @@ passives (doc/crossed_corners.rst), which stands in signoff/pending.
 | pa_driver | 2-stack driver on VDDM, shunt feedback for a resistive input, bias replica |
 | pa_main | 3-stack main stage on VDD (bottom device 0.25 um long), stack gate and Miller caps, bias replica |
 | pa_lpcore | bypass 2-stack on VDDM, S1 series arm (3-stack), S2 shunt arm (2-stack), arm drivers; drawn |
-| pa_bias | constant-gm reference with start-up and power-down; HP legs from a reference copy plus a Vgs/R current |
+| pa_bias | constant-gm reference with start-up and power-down; driver leg from a reference copy plus a Vgs/R current; main leg from its own resistor-free self-cascode reference |
 | pa_detector | capacitive tap at RFOUT, source-follower rectifier and matched replica |
 | pa_comparator | two equal input pairs, clocked latch and SR latch |
 | pa_bypass | parent: pa_lpcore with its input step-up inductor and L-C-L-C network |
