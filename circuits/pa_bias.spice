@@ -111,8 +111,11 @@ xn_scm_park_gate scm_g hp_off VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 xn_scm_park_diode scm_h hp_off VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * main reference start-up, as for the constant-gm core
+* The kick lets go only once scm_h is up. Sensed on scm_g, it let go while the shift device's
+* 3 pF gate was still low, the loop fell back to a few uA and regrew slowly, and IB_MAIN took
+* 450 to 500 ns to settle at the slow corners.
 xp_scm_kick scm_kick hp_off VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn_scm_sense scm_kick scm_g VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_scm_sense scm_kick scm_h VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn_scm_kick_park scm_kick hp_off VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xn_scm_kick scm_pg scm_kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

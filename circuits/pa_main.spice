@@ -41,7 +41,7 @@ xrbl d1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xcin IN g1 sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
 * bias replica, 1:72, two fingers of the bottom device
-* 61 uA sets about 5 mA at tt, class AB just deep enough that the slow corners' expansion
+* 57 uA sets about 4.7 mA at tt, class AB just deep enough that the slow corners' expansion
 * leaves IMD3 under -29 dBc
 xmr IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8.33 l=0.25 nf=2 ad=1.21 as=2.42 pd=8.91 ps=17.83
 xcr IBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6

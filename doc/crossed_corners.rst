@@ -73,7 +73,7 @@ crossed.toml is a scratch configuration of kind models kept outside the project.
 the six corners above in place of the locked ones, and copies of the locked rows of these benches.
 bias_startup, sparams, hp_sweep, lp_sweep and threshold ran at every corner. hp_stress ran at the
 three fast corners and at ss_cold_hv. The LP core is the finger-merged extraction, and every other
-block is its schematic. The figures are for the circuits as committed with this document: the
+block is its schematic. The first run's figures are for the
 main stage with its 600 um by 0.25 um bottom device, stack taps at 0.93 and 0.61 of VDD and the
 off-state bleed. threshold ran on the same detector and comparator before the main stage's last
 change, which it does not include. A run took 5 s (sparams) to 100 s (hp_stress) of CPU.
@@ -84,6 +84,10 @@ every corner, LP gives 3.3 to 6.2 dBm (hp_sweep, lp_sweep), and the detector tri
 
 Results
 -------
+
+The table below is the first run, with the main stack biased from the constant-gm reference.
+The HP benches were run again after the main leg moved to its own reference, and that run
+follows it.
 
 The limits are the specification's. Bias settles within 2 us, K is above 1 and the magnitude of
 delta below 1, HP P1dB is at least 14 dBm and HP PAE at 13 dBm at least 25 %, LP PAE at 3 dBm is at
@@ -143,10 +147,65 @@ least 10 %, and the threshold error lies within 1.5 dB (a stretch row). The peak
      - 0.00 dB, met
      - 2.15 V, met
 
+After the change of the main bias
+---------------------------------
+
+HP P1dB missed at ss_hot_rclow and ff_hot_lv because the main stack's bias followed the sheet
+resistance. The main leg of pa_bias now comes from a self-cascode loop with no resistor in it,
+and bias_startup, sparams, hp_sweep and hp_stress ran again at every crossed corner, one run at
+a time in the same way. Nothing else changed, so lp_sweep and threshold were not run again.
+bias_startup ran with the start-up sense on scm_h, as committed. The other benches ran with it on
+scm_g, and they start from the same operating point (bias_startup gave the same currents with
+both).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - bias_startup, settling and VDD current
+     - sparams, K and delta, HP then LP
+     - hp_sweep, P1dB and PAE
+     - hp_stress, peak Vds and the output it is taken at
+   * - ss_cold_hv
+     - 0.48 us, 5.12 mA, met
+     - 2.92, 0.54 and 12.1, 0.95, met
+     - 18.4 dBm, 28.2 %, met
+     - 2.12 V at 18.5 dBm, no row at a slow corner
+   * - ff_hot_lv
+     - 0.38 us, 4.63 mA, met
+     - 5.20, 0.46 and 10.3, 0.95, met
+     - 14.7 dBm, 33.4 %, met
+     - 1.71 V at 14.7 dBm, no row at 3.0 V
+   * - ss_cold_rclow
+     - 0.39 us, 4.17 mA, met
+     - 5.28, 0.44 and 10.8, 0.95, met
+     - 16.2 dBm, 34.0 %, met
+     - not run
+   * - ss_hot_rclow
+     - 0.43 us, 4.26 mA, met
+     - 6.07, 0.46 and 11.6, 0.95, met
+     - 14.7 dBm, 33.2 %, met
+     - not run
+   * - ff_cold_rchigh
+     - 0.46 us, 5.70 mA, met
+     - 2.33, 0.54 and 7.61, 0.95, met
+     - 18.4 dBm, 28.0 %, met
+     - 2.06 V at 18.5 dBm, met
+   * - ff_hot_rchigh
+     - 0.49 us, 5.36 mA, met
+     - 2.80, 0.55 and 10.1, 0.95, met
+     - 17.3 dBm, 27.8 %, met
+     - 2.09 V at 17.3 dBm, met
+
+The stack's current no longer follows the sheet resistance. It now moves with the supply corner
+instead, 4.2 to 4.6 mA at 3.0 V and 5.1 to 5.7 mA at 3.6 V, because the new loop runs from VDDL.
+The smallest margins are HP P1dB at ff_hot_lv and ss_hot_rclow (0.7 dB) and the peak Vds at
+ss_cold_hv (0.08 V), and ss_cold_rclow expands 0.54 dB at 11 dBm before it compresses.
+
 What missed and why
 -------------------
 
-HP P1dB with low passives at 3.0 V and 85 C (open)
+HP P1dB with low passives at 3.0 V and 85 C (mended)
    The HP bias legs are set by poly resistors. The constant-gm reference follows 1/R\ :sup:`2`
    and the Vgs/R current follows 1/R, so with the kit's low sheet resistance the main stack idles
    at 5.7 to 6.1 mA, against 4.4 to 4.7 mA at the high-resistance corners (bias_startup). Near
@@ -158,8 +217,9 @@ HP P1dB with low passives at 3.0 V and 85 C (open)
    from about 60 to 63 ohm by hand calculation, which costs about 0.2 dB more. ss_cold_rclow passes
    with 1.0 dB to spare. The raised stack taps took ss_hot_rclow from 11.7 to 12.6 dBm and ff_hot_lv
    from 12.9 to 13.7 dBm. A scratch copy with the main leg cut to 0.8 times as well gave 14.1 dBm
-   at ss_hot_rclow (hp_sweep), but that would cost IMD3 at the locked slow corners. A bias that
-   does not follow the sheet resistance is needed. This case is on the pending list.
+   at ss_hot_rclow (hp_sweep), but that would cost IMD3 at the locked slow corners. The main leg
+   now has its own reference with no resistor in it, and P1dB is 14.7 dBm at both corners
+   (hp_sweep, see the run after the change).
 
 HP peak Vds at 3.6 V and cold (mended)
    With high passives the main stack idles at 4.4 to 4.5 mA, and at -40 C the HP gain expands by
