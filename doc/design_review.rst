@@ -182,7 +182,9 @@ read by one fresh reviewer. The findings keep the review's own numbers.
        the reference copy. VDD draws 5.0 mA at tt and 4.2 to 6.3 mA over the corners, 17 % below
        to 24 % above typical (bias_startup, every corner). The budget's 20 % is missed at both
        fast corners, which the resistor corners set. ff_hot draws 6.3 mA against 7.2 mA in the
-       first build. HP P1dB is 15.2 dBm or more at every corner (hp_sweep).
+       first build. HP P1dB is 15.2 dBm or more at every corner (hp_sweep). The main leg later
+       moved to its own resistor-free reference, with 4.15 to 5.72 mA against 4.69 mA at tt
+       (finding R1).
      - hp_sweep at every corner (hp_p1db, hp_pae, gain deviation at 5 and 11 dBm);
        bias_startup prints vdd_ma and vddm_ma; hp_idle_mismatch (8 samples, sigma over mean).
      - fixed

@@ -19,56 +19,78 @@ MODE, TEST, CLK, RST_N --> pa_ctrl --> arms and bias enables      comparator (VT
 ## Results
 
 Every figure below is from one CI run of `signoff run signoff/pa.toml` (and signoff/lpcore.toml
-for the last row) at the five locked corners. The benches that run pa_core or pa_chip simulate
-the schematic of every block but pa_lpcore, which is Magic's extraction of the drawn core with its
-gate fingers merged. threshold runs the detector and comparator schematics alone, and
-lpcore_gain runs the extracted core with its inductors and the bias block. A run leaves the whole table in
-build/signoff/pa/spec/table.md.
+for lp_core_gain) at the five locked corners, at commit f01aca7. The benches that run pa_core or
+pa_chip simulate the schematic of every block but pa_lpcore, which is Magic's extraction of the
+drawn core with its gate fingers merged. threshold runs the detector and comparator schematics
+alone, lpcore_gain runs the extracted core with its inductors and the bias block, and the model
+rows come from pa_model with tables that the model bench made on the same netlists at each corner.
+A run leaves the whole table in build/signoff/pa/spec/table.md. In that run both configurations
+ended with SIGNOFF PASS, signoff/pending was empty, and all four planted faults were caught.
 
-| Row | Limit | Worst | Corner | Netlist |
-|---|---|---|---|---|
-| function_typ, smaller gain at -25 dBm | 0 dB or more | 14.6 dB | tt | schematic, extracted LP core |
-| function, PASS bits from HP and from off | 3 | 3 | every corner | schematic, extracted LP core |
-| function_mismatch, 8 samples | 3 | 3 | tt, every sample | schematic, extracted LP core |
-| bias_startup | 2 us or less | 0.72 us | ss_hot | schematic, extracted LP core |
-| hp_p1db | 14 dBm or more | 15.2 dBm | ss_hot | schematic, extracted LP core |
-| hp_vds_peak, at the larger of P1dB and 14 dBm | 2.2 V or less | 2.09 V | ff_hot | schematic, extracted LP core |
-| hp_pae at 13 dBm | 25 % or more | 27.3 % | ff_hot | schematic, extracted LP core |
-| hp_bypass_delta | 0.3 dB or less | 0.18 dB | ff_cold | schematic, extracted LP core |
-| hp_p1db_stretch (stretch) | 17 dBm or more | 16.8 dBm, missed | tt | schematic, extracted LP core |
-| lp_pae at 3 dBm | 10 % or more | 19.6 % | ff_hot | schematic, extracted LP core |
-| lp_idle | 3 mA or less | 2.78 mA | tt | schematic, extracted LP core |
-| lp_gain_stretch (stretch) | 10 dB or more | 12.7 dB | ss_hot | schematic, extracted LP core |
-| hp_k, hp_delta | K above 1, delta below 1 | 3.40, 0.55 | ss_cold, ss_hot | schematic, extracted LP core |
-| lp_k, lp_delta | K above 1, delta below 1 | 6.05, 0.953 | ff_cold, ff_hot | schematic, extracted LP core |
-| hp_imd3_transistor (project), 5 dBm per tone | -28 dBc or less | -29.9 dBc | ss_hot | schematic, extracted LP core |
-| lp_imd3_transistor (project), -5 dBm per tone | -28 dBc or less | -31.2 dBc | ss_hot | schematic, extracted LP core |
-| hp_idle_mismatch (project), sigma over mean | 0.067 or less | 0.052 | tt | schematic, extracted LP core |
-| arm_overlap (project) | 0 ns | 0 ns | every corner | schematic, extracted LP core |
-| threshold_error (stretch) | within 1.5 dB | 1.25 dB | ff_hot | schematic |
-| lp_core_gain (project, signoff/lpcore.toml) | 10 dB or more | 12.5 dB | ss_hot | extracted LP core, schematic bias |
+| Row | Limit | Worst (corner) | Source |
+|---|---|---|---|
+| function_typ, smaller gain at -25 dBm (tt) | 0 dB or more | 14.6 dB | schematic, extracted LP core |
+| function, PASS bits from HP and from off | 3 | 3 (every corner) | schematic, extracted LP core |
+| function_mismatch, 8 samples | 3 | 3 in every sample | schematic, extracted LP core |
+| bias_startup | 2 us or less | 0.57 us (ss_hot) | schematic, extracted LP core |
+| hp_p1db | 14 dBm or more | 15.2 dBm (ss_hot) | schematic, extracted LP core |
+| hp_vds_peak, at the larger of P1dB and 14 dBm | 2.2 V or less | 2.15 V (ff_hot) | schematic, extracted LP core |
+| hp_pae at 13 dBm | 25 % or more | 27.4 % (ff_hot) | schematic, extracted LP core |
+| hp_bypass_delta | 0.3 dB or less | 0.16 dB (ff_cold) | schematic, extracted LP core |
+| hp_p1db_stretch (stretch, tt) | 17 dBm or more | 17.1 dBm | schematic, extracted LP core |
+| lp_pae at 3 dBm | 10 % or more | 19.6 % (ff_hot) | extracted LP core |
+| lp_idle (tt) | 3 mA or less | 2.78 mA | extracted LP core |
+| lp_gain_stretch (stretch) | 10 dB or more | 12.7 dB (ss_hot) | extracted LP core |
+| hp_k, hp_delta | K above 1, delta below 1 | 3.41 (ss_cold), 0.55 (ss_hot) | schematic, extracted LP core |
+| lp_k, lp_delta | K above 1, delta below 1 | 6.05 (ff_cold), 0.953 (ff_hot) | extracted LP core |
+| hp_imd3, 5 dBm per tone | -28 dBc or less | -30.5 dBc (ss_hot) | model |
+| lp_imd3, -5 dBm per tone | -28 dBc or less | -31.3 dBc (ss_hot) | model |
+| model_hp_p1db, model against transistors | 0.5 dB or less | 0.16 dB (ss_hot) | model, schematic |
+| model_lp_p1db, model against transistors | 0.5 dB or less | 0.01 dB (ff_cold, ss_hot) | model, extracted LP core |
+| logic_bench, failures | 0 | 0 | RTL and model |
+| logic_reset, unknown outputs | 0 | 0 | RTL |
+| flow_setup, flow_hold, slow and fast, 5 % derate | 0 ns or more | 37.42 ns, 0.21 ns | routed pa_ctrl |
+| flow_route, routing violations | 0 | 0 | routed pa_ctrl |
+| hp_imd3_transistor (project), 5 dBm per tone | -28 dBc or less | -29.9 dBc (ss_hot) | schematic, extracted LP core |
+| lp_imd3_transistor (project), -5 dBm per tone | -28 dBc or less | -31.2 dBc (ss_hot) | extracted LP core |
+| hp_idle_mismatch (project, tt), sigma over mean | 0.067 or less | 0.060 | schematic, extracted LP core |
+| arm_overlap (project) | 0 ns | 0 ns (every corner) | schematic, extracted LP core |
+| threshold_error (stretch) | within 1.5 dB | 1.25 dB (ff_hot) | schematic |
+| lp_core_gain (project, signoff/lpcore.toml) | 10 dB or more | 12.5 dB (ss_hot) | extracted LP core, schematic bias |
 
-The model, logic and flow rows are not built yet and stand in signoff/pending. The typical
-figures, from the same run, are these.
+The model's IMD3 against the transistors' (tools/model_gap.py, printed by the same run):
+
+| Corner | HP model | HP transistors | HP difference | LP model | LP transistors | LP difference |
+|---|---|---|---|---|---|---|
+| tt | -34.14 dBc | -33.72 dBc | -0.42 dB | -36.95 dBc | -36.86 dBc | -0.09 dB |
+| ss_hot | -30.49 dBc | -29.87 dBc | -0.62 dB | -31.28 dBc | -31.25 dBc | -0.04 dB |
+| ss_cold | -30.87 dBc | -30.59 dBc | -0.28 dB | -36.56 dBc | -36.55 dBc | -0.01 dB |
+| ff_cold | -52.55 dBc | -47.44 dBc | -5.11 dB | -34.64 dBc | -34.52 dBc | -0.12 dB |
+| ff_hot | -42.92 dBc | -40.48 dBc | -2.44 dB | -36.27 dBc | -36.15 dBc | -0.12 dB |
+
+The typical figures, from the same run, are these.
 
 | Figure at tt | HP | LP | Bench |
 |---|---|---|---|
-| Small-signal gain | 25.4 dB | 14.8 dB | hp_sweep, lp_sweep |
-| Output P1dB | 16.8 dBm | 2.9 dBm | hp_sweep, lp_sweep |
-| PAE, all supplies | 30.6 % at 13 dBm | 24.7 % at 3 dBm | hp_sweep, lp_sweep |
-| IMD3, 4 MHz spacing | -35.0 dBc at 5 dBm per tone | -36.9 dBc at -5 dBm per tone | two_tone |
-| Gain deviation at 5 and 11 dBm output | -0.16 dB, -0.06 dB | | hp_sweep |
-| Second and third harmonic at 13 dBm | -10.0 dBc, -34.2 dBc | | hp_sweep |
+| Small-signal gain | 24.9 dB | 14.8 dB | hp_sweep, lp_sweep |
+| Output P1dB | 17.1 dBm | 2.9 dBm | hp_sweep, lp_sweep |
+| PAE, all supplies | 30.7 % at 13 dBm | 24.7 % at 3 dBm | hp_sweep, lp_sweep |
+| IMD3, 4 MHz spacing, transistors | -33.7 dBc at 5 dBm per tone | -36.9 dBc at -5 dBm per tone | two_tone |
+| Gain deviation at 5 and 11 dBm output | -0.08 dB, 0.15 dB | | hp_sweep |
+| Second and third harmonic at 13 dBm | -9.9 dBc, -35.2 dBc | | hp_sweep |
 | Input return loss at 900 MHz | -8.4 dB | -16.7 dB | sparams |
-| Quiescent current | 5.0 mA (VDD), 3.0 mA (VDDM) | 2.78 mA, all supplies | bias_startup, lp_idle |
+| Quiescent current | 4.69 mA (VDD), 3.00 mA (VDDM) | 2.78 mA, all supplies | bias_startup, lp_idle |
 
 The HP output match is a shunt L and series C, so it passes the second harmonic, and the benches
-count the 900 MHz component. The main stack's quiescent current runs from 4.2 mA (ss_cold) to
-6.3 mA (ff_hot) against 5.0 mA at tt (bias_startup, VDD current with the stack divider), which is
-within 17 % below and 24 % above typical. The bias budget's 20 % is missed at the fast corners,
-because the HP bias legs follow the poly sheet resistance. Run once at corners that cross the
-passives against the transistors, that dependence costs HP P1dB at 3.0 V and 85 C with low
-passives (doc/crossed_corners.rst), which stands in signoff/pending.
+count the 900 MHz component. The main stack's quiescent current runs from 4.15 mA (ss_cold) to
+5.72 mA (ff_cold) against 4.69 mA at tt (bias_startup, VDD current with the stack
+divider). The bias budget's 20 % is missed at ff_cold by about 2 points (see the design review).
+Its main leg has its own resistor-free reference, so it no longer follows the sheet resistance,
+and HP P1dB holds 14 dBm at the corners that cross the passives against the transistors
+(doc/crossed_corners.rst).
+
+doc/datasheet.md gives the macro's figures per mode, with each figure's worst corner, source and
+bench, and its main curves.
 
 ## Blocks
 
@@ -106,14 +128,16 @@ Inductors are lumped, with a series resistor for Q = 30 at 900 MHz, and live in 
 
 The project needs the tools of this machine's chip kind: ngspice 45 with its Icarus co-simulation
 library, Icarus Verilog, Python 3 with NumPy, scikit-rf, pytest and the klayout module, Magic and
-Netgen (which the sign-off command runs), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
-sign-off command that judges every row of the specification. Only a last line of `SIGNOFF PASS`
+Netgen (which the sign-off command runs), Yosys and OpenROAD with the stock OpenROAD flow scripts
+under `$FLOW_HOME` (for pa_ctrl's flow), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
+sign-off command that judges every row of the specification. `make datasheet-plots` also needs
+matplotlib. Only a last line of `SIGNOFF PASS`
 is signed off; `SIGNOFF OPEN` means that every failure is on the list in signoff/pending, which
 the test command prints.
 
 | Command | What it does |
 |---|---|
-| `make check` | the test command: logic bench, measurement tests, the LP core's layout and extraction, then `signoff run` of signoff/lpcore.toml and signoff/pa.toml |
+| `make check` | the test command: the older RTL bench, measurement tests, the LP core's layout and extraction, then `signoff run` of signoff/lpcore.toml and signoff/pa.toml, and the model's IMD3 beside the transistors' |
 | `make typ` | gain, output P1dB and PAE of both modes at tt |
 | `make layout` | draws pa_lpcore (build/gds), extracts it with Magic and merges its gate fingers (build/extracted) |
 | `make layout-png` | redraws doc/pa_lpcore_layout.png from the GDS |
@@ -121,7 +145,7 @@ the test command prints.
 | `make model` | compiles pa_model with its sweep and two-tone driver |
 | `make vswr` | the load-mismatch sweep at 3.6 V and both fast corners, outside CI (build/vswr) |
 | `make datasheet-plots RUN=...` | redraws the datasheet's curves from a sign-off run's spec folder |
-| `make test-rtl`, `make test-py` | the logic bench in Icarus, the measurement tests |
+| `make test-rtl`, `make test-py` | the older self-checking RTL bench of pa_ctrl, the measurement tests |
 
 Run one bench at one corner while designing, for example
 `signoff sim signoff/pa.toml hp_sweep --corner ss_hot`. CI runs `.ci/run`, which installs the
