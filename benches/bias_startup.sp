@@ -32,6 +32,7 @@ ccmp CMP 0 5f
 xcore RFIN RFOUT VDD VDDM VDDL 0 SPDT_HP SPDT_LP S1_ON S2_ON EN_REF EN_HP EN_LP DET_EN CLK VTHP VTHN CMP pa_core
 
 .control
+set num_threads=1
 save i(vvdd) i(vvddm)
 tran 1n 12u 0 5n
 let failed = 0

@@ -36,6 +36,7 @@ venvelope_lp envelope_lp 0 pwl(
 + 411n {open_amplitude(-2)} 450n {open_amplitude(-2)} )
 
 .control
+set num_threads=1
 save v(RFOUT) v(VDD) v(VDDM) v(VDDL) i(vvdd) i(vvddm) i(vvddl) v(RFIN) v(xcore.drv_out) v(xcore.hp_in) v(xcore.lp_in) v(xcore.main_d) v(xcore.xbyp.byp_d) v(xcore.xbyp.xlp.b1) v(xcore.xbyp.xlp.gs11) v(xcore.xbyp.xlp.gs12) v(xcore.xbyp.xlp.gs13) v(xcore.xbyp.xlp.gs21) v(xcore.xbyp.xlp.gs22) v(xcore.xbyp.xlp.sa0) v(xcore.xbyp.xlp.sa1) v(xcore.xbyp.xlp.sa2) v(xcore.xbyp.xlp.sa3) v(xcore.xbyp.xlp.sb0) v(xcore.xbyp.xlp.sb1) v(xcore.xbyp.xlp.sb2) v(xcore.xdrv.d1) v(xcore.xmain.d1) v(xcore.xmain.d2) v(xcore.xspdt.gph) v(xcore.xspdt.gpl) v(xcore.xspdt.gsh) v(xcore.xspdt.gsl)
 define larger(a, b) (a + b + abs(a - b))/2
 

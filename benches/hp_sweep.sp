@@ -21,6 +21,7 @@ venvelope envelope 0 pwl(
 + 731n {open_amplitude(-4)} 770n {open_amplitude(-4)} )
 
 .control
+set num_threads=1
 save v(RFOUT) v(xcore.main_d) v(VDD) v(VDDM) v(VDDL) i(vvdd) i(vvddm) i(vvddl)
 tran 25p 770n 0 25p
 

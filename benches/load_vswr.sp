@@ -36,6 +36,7 @@ lload RFOUT 0 {1/(5.654866776e9*(max(-load_b, 0) + 1e-5))}
 cload RFOUT 0 {(max(load_b, 0) + 1e-5)/5.654866776e9}
 
 .control
+set num_threads=1
 save v(RFOUT) v(VDDL) v(RFIN) v(xcore.drv_out) v(xcore.hp_in) v(xcore.lp_in) v(xcore.main_d) v(xcore.xbyp.byp_d) v(xcore.xbyp.xlp.b1) v(xcore.xbyp.xlp.sa0) v(xcore.xbyp.xlp.sa1) v(xcore.xbyp.xlp.sa2) v(xcore.xbyp.xlp.sa3) v(xcore.xbyp.xlp.sb0) v(xcore.xbyp.xlp.sb1) v(xcore.xbyp.xlp.sb2) v(xcore.xdrv.d1) v(xcore.xmain.d1) v(xcore.xmain.d2)
 define larger(a, b) (a + b + abs(a - b))/2
 

@@ -12,6 +12,7 @@ venvelope envelope 0 0
 * The logic raises LP about 0.65 us after reset and the bypass replica takes about 0.8 us more
 * to charge, so the run goes to 2.2 us and averages over its last 200 ns, four clock periods.
 .control
+set num_threads=1
 save i(vvdd) i(vvddm) i(vvddl)
 tran 1n 2.2u 0 5n
 

@@ -35,6 +35,7 @@ xbyp LP_IN RFOUT S1_ON S2_ON IBIAS VSTACK VDDM VDDL 0 pa_bypass
 * The run starts from the operating point, so only the RF path has to settle: 25 ns, then
 * 18 whole cycles (20 ns) are measured.
 .control
+set num_threads=1
 save v(RFOUT) i(vibias)
 tran 25p 45n
 

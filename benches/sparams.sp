@@ -11,6 +11,7 @@ vport2 RFOUT 0 dc 0 ac 1 portnum 2 z0 50
 .csparam Rbase=50
 
 .control
+set num_threads=1
 sp lin 59 0.1g 3g
 wrs2p hp.s2p
 

@@ -37,6 +37,7 @@ xcmp vdet vref vthp vthn clk cmp vddl 0 pa_comparator
 ccmp cmp 0 5f
 
 .control
+set num_threads=1
 save v(cmp) v(vdet) v(vref) v(vddl)
 tran 40p 1.9u 0 40p
 let diff = v(vdet) - v(vref)

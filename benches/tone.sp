@@ -25,6 +25,7 @@ venvelope envelope 0 pwl(
 + 3.69u 0 3.691u {tone} 3.72u {tone} )
 
 .control
+set num_threads=1
 save v(RFOUT) v(xchip.xcore.xbyp.xlp.gs11) v(xchip.xcore.xbyp.xlp.gs21)
 tran 1n 3.72u 0 5n
 

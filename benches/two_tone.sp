@@ -15,6 +15,7 @@ rrf rf_drive RFIN 50
 rload RFOUT 0 50
 
 .control
+set num_threads=1
 save v(RFOUT)
 set wr_singlescale
 set wr_vecnames
