@@ -30,8 +30,8 @@ rload RFOUT 0 50
 
 * comparator threshold
 * VTHN sits at the replica follower's output and VTHP one detector step above it, the step
-* for -6 dBm at RFOUT (threshold bench, tt: vref_v 0.8294 V, vdet_step_v 15.15 mV).
-.param vthn=0.8294 vthp={vthn + 15.15m}
+* for -6 dBm at RFOUT (threshold bench, tt: vref_v 0.8294 V, vdet_step_v 15.90 mV).
+.param vthn=0.8294 vthp={vthn + 15.9m}
 vthp VTHP 0 {vthp}
 vthn VTHN 0 {vthn}
 

@@ -19,6 +19,11 @@ vtest test_source 0 pwl(0 0 2.025u 0 2.026u {vddl} 6.025u {vddl} 6.026u 0 7.025u
 venvelope envelope 0 pwl(0 0 2.0u 0 2.001u {open_amplitude(-8)} 5.9u {open_amplitude(-8)} 5.901u 0
 + 9.05u 0 9.051u {open_amplitude(-8)})
 
+* device bypass
+* ngspice skips a device whose terminals have not moved since its last evaluation, which spares
+* the bias block, the kit buffers and the idle logic-side devices on most time points.
+.option bypass=1
+
 .control
 set num_threads=1
 * ngspice lowers trtol from 7 to 1 for the whole circuit once it holds an XSPICE device, which
@@ -27,7 +32,7 @@ set num_threads=1
 set xtrtol=7
 save v(done) v(pass2) v(pass1) v(pass0) v(vddl) v(vthp) v(vthn) v(envelope)
 + v(xchip.xcore.vdet) v(xchip.xcore.vref)
-tran 1n 12.6u
+tran 1n 12.6u 0 5n
 let half = v(vddl)[0] / 2
 let clock_period = 50n
 let detector = v(xchip.xcore.vdet) - v(xchip.xcore.vref)

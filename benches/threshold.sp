@@ -4,7 +4,7 @@ caystack detector and comparator, RF stepped through the trip point
 
 * thresholds
 * vthn and step are vref_v and vdet_step_v as this bench printed them at tt
-.param vthn=0.8294 step=0.01515
+.param vthn=0.8294 step=0.0159
 
 * RF steps
 * off until t0, then from p0 up in 0.25 dB steps of two clocks each
@@ -32,7 +32,7 @@ vvthn vthn 0 {vthn}
 vvthp vthp 0 {vthn + step}
 
 xdet rfout deten vdet vref ibdet vddl 0 pa_detector
-xcmp vdet vref vthp vthn clk cmp vddl 0 pa_comparator
+xcmp vdet vref vthp vthn clk deten cmp vddl 0 pa_comparator
 * one digital input
 ccmp cmp 0 5f
 

@@ -1,9 +1,14 @@
 * caystack detector comparator, clocked, two input pairs
-.subckt pa_comparator VDET VREF VTHP VTHN CLK CMP VDDL VSS
+.subckt pa_comparator VDET VREF VTHP VTHN CLK DET_EN CMP VDDL VSS
 
-* clock buffer, sized for the latch tail and four precharge gates
-xck1n clock_n CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* clock gate and buffer, sized for the latch tail and four precharge gates
+* While DET_EN is low the clock rests low, so the latch sits precharged, CMP holds, and the input
+* pairs and latch draw no switching current. The series pull-down is twice as wide to keep the
+* edge of the single inverter it replaces.
+xck1n clock_n CLK gate_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xck1e gate_mid DET_EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xck1p clock_n CLK VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xck1q clock_n DET_EN VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xck2n clock clock_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xck2p clock clock_n VDDL VDDL sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

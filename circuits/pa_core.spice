@@ -52,6 +52,6 @@ xbias EN_REF EN_HP EN_LP DET_EN ib_drv ib_main ib_byp ib_det VDDL VSS pa_bias
 
 * self-test detector and comparator
 xdet RFOUT DET_EN vdet vref ib_det VDDL VSS pa_detector
-xcmp vdet vref VTHP VTHN CLK CMP VDDL VSS pa_comparator
+xcmp vdet vref VTHP VTHN CLK DET_EN CMP VDDL VSS pa_comparator
 
 .ends pa_core

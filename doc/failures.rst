@@ -146,3 +146,12 @@ HP P1dB low with low passives at 3.0 V and 85 C
    self-cascode loop whose current is a multiple of the nfets' specific current. The stack idles
    at 4.26 mA at ss_hot_rclow against 4.24 mA at ss_hot, and HP P1dB is 14.74 and 14.70 dBm at
    the two crossed corners (hp_sweep). The driver's leg is unchanged.
+
+Threshold step moved by the comparator's clock gate
+   With the comparator's first clock inverter made a NAND with DET_EN, so that the latch rests
+   while the detector is off, the detector step at -6 dBm read 15.90 mV against 15.15 mV, and
+   the trip point moved from -6.00 to -6.25 dBm (threshold, tt). Halving the old inverter's
+   pull-down did not move the step (15.15 mV), so the shift comes with the gate's own devices
+   on the clock node, which change the latch's kickback onto VDET and VREF near the trip point.
+   The tester's threshold step is taken from this bench at tt, so both the threshold bench and
+   the chip harness now use 15.90 mV, and the trip reads -6.00 dBm again (threshold, tt).
