@@ -4,9 +4,16 @@
 * input switch
 xspdt RFIN hp_in lp_in SPDT_HP SPDT_LP VDDL VSS pa_spdt
 
+* HP input series inductor
+* 7.4 nH tunes out the capacitive part of the HP input, which read 52 - 42j ohm at RFIN without
+* it (sparams, tt). The switch side keeps the name hp_in, because the stress benches read the HP
+* throw's devices on it.
+lhp hp_in lhp1 7.4n
+rlhp lhp1 drv_in {6.2832*0.9e9*7.4n/30}
+
 * HP driver and its drain choke
 * 30 nH resonates the driver's drain and the main stage's input near 900 MHz
-xdrv hp_in drv_out ib_drv vstack_m VSS pa_driver
+xdrv drv_in drv_out ib_drv vstack_m VSS pa_driver
 ldrv VDDM ldrv1 30n
 rldrv ldrv1 drv_out {6.2832*0.9e9*30n/30}
 

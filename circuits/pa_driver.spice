@@ -22,13 +22,16 @@ xcm2 OUT d1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * input termination
 * 150 ohm to VSS swamps the negative input resistance that the feedback gives below 500 MHz at
 * the fast corners
-xrin IN VSS VSS sky130_fd_pr__res_high_po w=5 l=1.1
+xrin IN VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.445
 
 * input coupling, 2 pF
 xcin IN g1 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * stability network: shunt feedback sets a resistive input near 50 ohm
-xrf OUT fb VSS sky130_fd_pr__res_high_po w=2 l=2.5
+* 520 ohm, down from 607, because the matched input lowers the source impedance at the gate and
+* with it the feedback's loop gain. At 607 ohm the HP IMD3 lost 0.6 dB at ss_hot (two_tone),
+* and 520 ohm restores it.
+xrf OUT fb VSS sky130_fd_pr__res_high_po w=2.85 l=3.304
 xcf fb g1 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * bias replica, 1:12, two fingers of the stack
@@ -36,6 +39,6 @@ xcf fb g1 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * current a sigma of 20 % over mismatch.
 xmr IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xcr IBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xrb IBIAS g1 VSS sky130_fd_pr__res_high_po w=1 l=28
+xrb IBIAS g1 VSS sky130_fd_pr__res_high_po w=1.41 l=39.92
 
 .ends pa_driver

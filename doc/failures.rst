@@ -105,7 +105,8 @@ Pocket tapped at one end only
 Undrawable resistor widths
    res_high_po at w=1 and w=2 is not one of the kit's drawn widths (0.35, 0.69, 1.41, 2.85 and
    5.73 um). The LP core's resistors moved to 0.69 and 2.85 um, with lengths that keep their
-   values within 0.3 %.
+   values within 0.3 %. The driver's termination and bias resistors moved to 5.73 and 1.41 um
+   in the same way, and its feedback resistor to 2.85 um.
 
 Top device overstressed with high passives
    Run once at crossed corners (doc/crossed_corners.rst), the top device of the main stack
@@ -155,3 +156,25 @@ Threshold step moved by the comparator's clock gate
    on the clock node, which change the latch's kickback onto VDET and VREF near the trip point.
    The tester's threshold step is taken from this bench at tt, so both the threshold bench and
    the chip harness now use 15.90 mV, and the trip reads -6.00 dBm again (threshold, tt).
+
+HP input return loss above -10 dB
+   The HP input returned -7.8 dB (ff_cold) to -9.1 dB (ss_hot) at 900 MHz (sparams). Its real
+   part was already 50 to 56 ohm, but the 2 pF coupling cap and the gate left 38 to 45 ohm of
+   capacitive reactance. Each attempt was read first on the HP half of the sparams deck at every
+   corner. Attempts:
+
+   1. A larger coupling cap alone. At 10 pF the input came to -17.3 dB at tt and -20.1 dB at
+      ss_hot, but only to -12.1 dB at ff_cold, because the driver's higher gain there pulls the
+      feedback's input resistance down to 34 ohm. A 200 ohm termination hardly moved it
+      (-12.2 dB), so the cap alone was dropped.
+   2. A series 5.6 nH inductor between the switch's HP throw and the driver, with the coupling
+      cap at 3 pF. The input returned -20.2 dB (ss_hot) to -29.5 dB (tt), but the HP gain rose by
+      1.2 to 2.3 dB and the HP IMD3 fell to -28.5 dBc at ss_hot and -28.6 dBc at ss_cold
+      (two_tone), from -29.9 and -30.6 dBc. A matched source presents a lower impedance to the
+      driver's gate, which lowers the loop gain of the shunt feedback, and the larger cap lowers
+      it further. With the cap back at 2 pF and 7.4 nH, ss_hot still lost 0.6 dB (-29.2 dBc).
+   3. The 7.4 nH inductor, the coupling cap at 2 pF, and the feedback resistor down from 607 to
+      520 ohm to restore the loop gain. The input returns -16.7 dB (ff_hot) to -21.3 dB
+      (ss_cold), and the HP IMD3 is -29.9 dBc at ss_hot and -30.1 dBc at ss_cold (two_tone). The
+      HP gain is 0.5 to 0.8 dB below its old figure at each corner (sparams). K stays above 95
+      below 500 MHz at every corner, so the 150 ohm termination stays. This design is kept.
