@@ -52,6 +52,7 @@ cw_drv drv_out VSS 40f
 cw_main main_d VSS 80f
 cw_out RFOUT VSS 80f
 cw_hp hp_in VSS 20f
+cw_drv_in drv_in VSS 20f
 cw_lp lp_in VSS 20f
 
 * bias
