@@ -31,6 +31,9 @@ ccmp CMP 0 5f
 
 xcore RFIN RFOUT VDD VDDM VDDL 0 SPDT_HP SPDT_LP S1_ON S2_ON EN_REF EN_HP EN_LP DET_EN CLK VTHP VTHN CMP pa_core
 
+* solver
+.option klu
+
 .control
 set num_threads=1
 save i(vvdd) i(vvddm)

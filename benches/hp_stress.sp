@@ -12,28 +12,47 @@ brf rf_source 0 v = (hp_mode*v(envelope) + lp_mode*v(envelope_lp))*sin(6.2831853
 rrf rf_source RFIN 50
 rload RFOUT 0 50
 
-* HP and LP steps, 40 ns each from 50 ns
+* HP and LP steps from 10 ns
 * HP reaches 0 dBm in, 4 dB past its P1dB drive at ff_hot and 5 dB past it at ff_cold, where P1dB
 * read 18.6 dBm, so that a higher fast-corner P1dB is still crossed. LP reaches -2 dBm, 9 dB past
-* its P1dB drive at tt (hp_stress runs).
+* its P1dB drive at tt (hp_stress runs). HP has two small-signal steps of 20 ns and then steps of
+* 40 ns, timed as in hp_sweep. LP keeps its steps of 40 ns at 25 ps, because its P1dB lies between
+* the -15 and -10 dBm steps, where steps of 30 ns moved it by 0.04 dB and steps of 30 ns at 30 ps
+* by 0.08 dB (hp_stress, tt).
 venvelope envelope 0 pwl(
-+ 0 0 50n 0 51n {open_amplitude(-30)} 90n {open_amplitude(-30)}
-+ 91n {open_amplitude(-25)} 130n {open_amplitude(-25)} 131n {open_amplitude(-18)} 170n {open_amplitude(-18)}
-+ 171n {open_amplitude(-15)} 210n {open_amplitude(-15)} 211n {open_amplitude(-13)} 250n {open_amplitude(-13)}
-+ 251n {open_amplitude(-12)} 290n {open_amplitude(-12)} 291n {open_amplitude(-11)} 330n {open_amplitude(-11)}
-+ 331n {open_amplitude(-10)} 370n {open_amplitude(-10)} 371n {open_amplitude(-9)} 410n {open_amplitude(-9)}
-+ 411n {open_amplitude(-8)} 450n {open_amplitude(-8)} 451n {open_amplitude(-7)} 490n {open_amplitude(-7)}
-+ 491n {open_amplitude(-6)} 530n {open_amplitude(-6)} 531n {open_amplitude(-5)} 570n {open_amplitude(-5)}
-+ 571n {open_amplitude(-4)} 610n {open_amplitude(-4)} 611n {open_amplitude(-3)} 650n {open_amplitude(-3)}
-+ 651n {open_amplitude(-2)} 690n {open_amplitude(-2)} 691n {open_amplitude(-1)} 730n {open_amplitude(-1)}
-+ 731n {open_amplitude(0)} 770n {open_amplitude(0)} )
++ 0 0 10n 0 11n {open_amplitude(-30)} 30n {open_amplitude(-30)}
++ 31n {open_amplitude(-25)} 50n {open_amplitude(-25)}
++ 51n {open_amplitude(-18)} 90n {open_amplitude(-18)}
++ 91n {open_amplitude(-15)} 130n {open_amplitude(-15)}
++ 131n {open_amplitude(-13)} 170n {open_amplitude(-13)}
++ 171n {open_amplitude(-12)} 210n {open_amplitude(-12)}
++ 211n {open_amplitude(-11)} 250n {open_amplitude(-11)}
++ 251n {open_amplitude(-10)} 290n {open_amplitude(-10)}
++ 291n {open_amplitude(-9)} 330n {open_amplitude(-9)}
++ 331n {open_amplitude(-8)} 370n {open_amplitude(-8)}
++ 371n {open_amplitude(-7)} 410n {open_amplitude(-7)}
++ 411n {open_amplitude(-6)} 450n {open_amplitude(-6)}
++ 451n {open_amplitude(-5)} 490n {open_amplitude(-5)}
++ 491n {open_amplitude(-4)} 530n {open_amplitude(-4)}
++ 531n {open_amplitude(-3)} 570n {open_amplitude(-3)}
++ 571n {open_amplitude(-2)} 610n {open_amplitude(-2)}
++ 611n {open_amplitude(-1)} 650n {open_amplitude(-1)}
++ 651n {open_amplitude(0)} 690n {open_amplitude(0)} )
 venvelope_lp envelope_lp 0 pwl(
-+ 0 0 50n 0 51n {open_amplitude(-30)} 90n {open_amplitude(-30)}
-+ 91n {open_amplitude(-25)} 130n {open_amplitude(-25)} 131n {open_amplitude(-15)} 170n {open_amplitude(-15)}
-+ 171n {open_amplitude(-10)} 210n {open_amplitude(-10)} 211n {open_amplitude(-8)} 250n {open_amplitude(-8)}
-+ 251n {open_amplitude(-6)} 290n {open_amplitude(-6)} 291n {open_amplitude(-5)} 330n {open_amplitude(-5)}
-+ 331n {open_amplitude(-4)} 370n {open_amplitude(-4)} 371n {open_amplitude(-3)} 410n {open_amplitude(-3)}
-+ 411n {open_amplitude(-2)} 450n {open_amplitude(-2)} )
++ 0 0 10n 0 11n {open_amplitude(-30)} 50n {open_amplitude(-30)}
++ 51n {open_amplitude(-25)} 90n {open_amplitude(-25)}
++ 91n {open_amplitude(-15)} 130n {open_amplitude(-15)}
++ 131n {open_amplitude(-10)} 170n {open_amplitude(-10)}
++ 171n {open_amplitude(-8)} 210n {open_amplitude(-8)}
++ 211n {open_amplitude(-6)} 250n {open_amplitude(-6)}
++ 251n {open_amplitude(-5)} 290n {open_amplitude(-5)}
++ 291n {open_amplitude(-4)} 330n {open_amplitude(-4)}
++ 331n {open_amplitude(-3)} 370n {open_amplitude(-3)}
++ 371n {open_amplitude(-2)} 410n {open_amplitude(-2)} )
+
+* solver
+* The HP run has device bypass as in hp_sweep, and the LP run none, as in lp_sweep.
+.option klu bypass=1 reltol=5e-4 trtol=14
 
 .control
 set num_threads=1
@@ -41,12 +60,14 @@ save v(RFOUT) v(VDD) v(VDDM) v(VDDL) i(vvdd) i(vvddm) i(vvddl) v(RFIN) v(xcore.d
 define larger(a, b) (a + b + abs(a - b))/2
 
 * HP run, then LP run
-tran 25p 770n 0 25p
+tran 40p 690n 0 40p
 set hp_plot = $curplot
 alterparam hp_mode=0
 alterparam lp_mode=1
 reset
-tran 25p 450n 0 25p
+* The .option line above holds for every run, so the LP run sets the usual values back.
+option bypass=0 reltol=1e-3 trtol=7
+tran 25p 410n 0 25p
 set lp_plot = $curplot
 
 * the same waveforms in each run
@@ -106,7 +127,10 @@ setplot $hp_plot
 echo "# pin_dbm pout_dbm pdc_w vds_peak_v rf_vds_peak_v drain_swing_v switch_vgs_peak_v" > hp_stress.txt
 let step = 0
 foreach pin -30 -25 -18 -15 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0
-  let start = 5e-08 + step*4e-08 + 25e-9
+  let start = 1e-08 + step*2e-08 + 6e-09
+  if step > 1
+    let start = 5e-08 + (step - 2)*4e-08 + 25e-9
+  end
   let stop = start + 12/900e6
   meas tran out_i avg carrier_i from=$&start to=$&stop
   meas tran out_q avg carrier_q from=$&start to=$&stop
@@ -127,7 +151,7 @@ setplot $lp_plot
 echo "# pin_dbm pout_dbm pdc_w vds_peak_v rf_vds_peak_v switch_vgs_peak_v" > lp_stress.txt
 let step = 0
 foreach pin -30 -25 -15 -10 -8 -6 -5 -4 -3 -2
-  let start = 5e-08 + step*4e-08 + 25e-9
+  let start = 1e-08 + step*4e-08 + 25e-9
   let stop = start + 12/900e6
   meas tran out_i avg carrier_i from=$&start to=$&stop
   meas tran out_q avg carrier_q from=$&start to=$&stop

@@ -6,24 +6,40 @@ hp_sweep: caystack core in HP, input power stepped from -45 dBm, for gain, P1dB,
 .include ../circuits/pa_bypass.spice
 .param hp_mode=1 lp_mode=0 vthn=0.5
 
-* input power steps, 40 ns each from 50 ns
-* Each step settles for 25 ns and is measured over the next 12 cycles.
+* input power steps from 10 ns: four small-signal steps of 20 ns, then steps of 40 ns
+* A small-signal step settles for 6 ns and a larger one for 25 ns, and each is measured over the
+* next 12 cycles. Near P1dB the output still creeps up by about 0.04 dB within a step, so the
+* larger steps keep their length, on which P1dB depends.
 venvelope envelope 0 pwl(
-+ 0 0 50n 0 51n {open_amplitude(-45)} 90n {open_amplitude(-45)}
-+ 91n {open_amplitude(-40)} 130n {open_amplitude(-40)} 131n {open_amplitude(-30)} 170n {open_amplitude(-30)}
-+ 171n {open_amplitude(-25)} 210n {open_amplitude(-25)} 211n {open_amplitude(-20)} 250n {open_amplitude(-20)}
-+ 251n {open_amplitude(-17)} 290n {open_amplitude(-17)} 291n {open_amplitude(-15)} 330n {open_amplitude(-15)}
-+ 331n {open_amplitude(-14)} 370n {open_amplitude(-14)} 371n {open_amplitude(-13)} 410n {open_amplitude(-13)}
-+ 411n {open_amplitude(-12)} 450n {open_amplitude(-12)} 451n {open_amplitude(-11)} 490n {open_amplitude(-11)}
-+ 491n {open_amplitude(-10)} 530n {open_amplitude(-10)} 531n {open_amplitude(-9)} 570n {open_amplitude(-9)}
-+ 571n {open_amplitude(-8)} 610n {open_amplitude(-8)} 611n {open_amplitude(-7)} 650n {open_amplitude(-7)}
-+ 651n {open_amplitude(-6)} 690n {open_amplitude(-6)} 691n {open_amplitude(-5)} 730n {open_amplitude(-5)}
-+ 731n {open_amplitude(-4)} 770n {open_amplitude(-4)} )
++ 0 0 10n 0 11n {open_amplitude(-45)} 30n {open_amplitude(-45)}
++ 31n {open_amplitude(-40)} 50n {open_amplitude(-40)}
++ 51n {open_amplitude(-30)} 70n {open_amplitude(-30)}
++ 71n {open_amplitude(-25)} 90n {open_amplitude(-25)}
++ 91n {open_amplitude(-20)} 130n {open_amplitude(-20)}
++ 131n {open_amplitude(-17)} 170n {open_amplitude(-17)}
++ 171n {open_amplitude(-15)} 210n {open_amplitude(-15)}
++ 211n {open_amplitude(-14)} 250n {open_amplitude(-14)}
++ 251n {open_amplitude(-13)} 290n {open_amplitude(-13)}
++ 291n {open_amplitude(-12)} 330n {open_amplitude(-12)}
++ 331n {open_amplitude(-11)} 370n {open_amplitude(-11)}
++ 371n {open_amplitude(-10)} 410n {open_amplitude(-10)}
++ 411n {open_amplitude(-9)} 450n {open_amplitude(-9)}
++ 451n {open_amplitude(-8)} 490n {open_amplitude(-8)}
++ 491n {open_amplitude(-7)} 530n {open_amplitude(-7)}
++ 531n {open_amplitude(-6)} 570n {open_amplitude(-6)}
++ 571n {open_amplitude(-5)} 610n {open_amplitude(-5)}
++ 611n {open_amplitude(-4)} 650n {open_amplitude(-4)} )
+
+* solver
+* Device bypass skips a transistor whose voltages have not moved. It runs with half the usual
+* reltol and twice the trtol, so that it errs less and the time steps stay as they were. Steps of
+* 40 ps read the gain 0.04 dB above steps of 25 ps (hp_sweep, tt).
+.option klu bypass=1 reltol=5e-4 trtol=14
 
 .control
 set num_threads=1
 save v(RFOUT) v(xcore.main_d) v(VDD) v(VDDM) v(VDDL) i(vvdd) i(vvddm) i(vvddl)
-tran 25p 770n 0 25p
+tran 40p 650n 0 40p
 
 * 900 MHz component and its second and third harmonics at RFOUT, over 12 whole cycles of each step
 * On a linear load the same steps and windows read both harmonics about 60 dB down, the floor of
@@ -38,7 +54,10 @@ let third_q = v(RFOUT)*sin(16.96460033e9*time)
 echo "# pin_dbm pout_dbm pdc_w drain_swing_v h2_dbc h3_dbc" > sweep.txt
 let step = 0
 foreach pin -45 -40 -30 -25 -20 -17 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4
-  let start = 5e-08 + step*4e-08 + 25e-9
+  let start = 1e-08 + step*2e-08 + 6e-09
+  if step > 3
+    let start = 9e-08 + (step - 4)*4e-08 + 25e-9
+  end
   let stop = start + 12/900e6
   let supply = -(i(vvdd)*v(VDD) + i(vvddm)*v(VDDM) + i(vvddl)*v(VDDL))
   meas tran out_i avg carrier_i from=$&start to=$&stop

@@ -9,6 +9,9 @@ vmode0 mode0_source 0 {vddl}
 vtest test_source 0 0
 venvelope envelope 0 0
 
+* solver
+.option klu
+
 * The logic raises LP about 0.65 us after reset and the bypass replica takes about 0.8 us more
 * to charge, so the run goes to 2.2 us and averages over its last 200 ns, four clock periods.
 .control

@@ -14,6 +14,11 @@ vgain rf_source rf_drive dc 0 ac 1
 rrf rf_drive RFIN 50
 rload RFOUT 0 50
 
+* solver
+* Device bypass, as in hp_sweep, moved HP IMD3 by 0.14 dB (two_tone, tt), so this deck runs
+* without it.
+.option klu
+
 .control
 set num_threads=1
 save v(RFOUT)
@@ -24,6 +29,8 @@ set wr_vecnames
 * Vectors of the const plot outlive each run's plot.
 setplot const
 let tone_target = 0
+let settle = 0
+let finish = 0
 let tone_level = 0
 let tone_runs = 0
 let last_level = 0
@@ -43,24 +50,28 @@ foreach mode hp lp
     alterparam hp_mode=1
     alterparam lp_mode=0
     let tone_target = 5
+    let settle = 150e-9
   else
     alterparam hp_mode=0
     alterparam lp_mode=1
     let tone_target = -5
+    let settle = 100e-9
   end
+  let finish = settle + 250e-9
 
   * first level from the small-signal gain
   reset
   ac lin 1 900e6 900e6
   let tone_level = tone_target - db(2*v(RFOUT))
 
-  * up to three levels, each 150 ns to settle and 250 ns measured
+  * up to three levels, each settled for 150 ns (HP) or 100 ns (LP) and measured over 250 ns
   * 250 ns holds whole cycles of every difference of 894, 898, 902 and 906 MHz. Until two levels
   * bracket the target, each next level moves by the last slope and 0.3 dB beyond it. A bracket
   * wider than 1 dB gets a level between its ends aimed at the target. two_tone.py judges the result.
   * The HP stack's bias moves IMD3 by 0.2 dB between 60 and 150 ns after the tones start, and by
-  * 0.04 dB after that (tt, ss_cold). Steps of 40 ps read IMD3 0.06 dB and the output 0.03 dB
-  * away from 25 ps steps at half the CPU time (tt, HP at 5 dBm per tone).
+  * 0.04 dB after that (tt, ss_cold). LP IMD3 moves by less than 0.001 dB after 100 ns (tt, ss_hot).
+  * Steps of 40 ps read IMD3 0.06 dB and the output 0.03 dB away from 25 ps steps at half the CPU
+  * time (tt, HP at 5 dBm per tone).
   let tone_runs = 0
   let slope = 1
   let below_found = 0
@@ -68,19 +79,19 @@ foreach mode hp lp
   while tone_runs < 3
     alterparam tone_dbm = $&tone_level
     reset
-    tran 40p 400n 0 40p
+    tran 40p $&finish 0 40p
     let tone_runs = tone_runs + 1
     wrdata two_tone_{$mode}_{$&tone_runs}.dat v(RFOUT)
-    echo "$mode $&tone_level 150e-9 400e-9 two_tone_{$mode}_{$&tone_runs}.dat" >> two_tone.txt
+    echo "$mode $&tone_level $&settle $&finish two_tone_{$mode}_{$&tone_runs}.dat" >> two_tone.txt
 
     let low_i = v(RFOUT)*cos(6.283185307*898e6*time)
     let low_q = v(RFOUT)*sin(6.283185307*898e6*time)
     let high_i = v(RFOUT)*cos(6.283185307*902e6*time)
     let high_q = v(RFOUT)*sin(6.283185307*902e6*time)
-    meas tran tone_low_i avg low_i from=150n to=400n
-    meas tran tone_low_q avg low_q from=150n to=400n
-    meas tran tone_high_i avg high_i from=150n to=400n
-    meas tran tone_high_q avg high_q from=150n to=400n
+    meas tran tone_low_i avg low_i from=$&settle to=$&finish
+    meas tran tone_low_q avg low_q from=$&settle to=$&finish
+    meas tran tone_high_i avg high_i from=$&settle to=$&finish
+    meas tran tone_high_q avg high_q from=$&settle to=$&finish
     let tone_out = 10*log10((tone_low_i^2 + tone_low_q^2 + tone_high_i^2 + tone_high_q^2)/50/1e-3)
     echo "two_tone: $mode level $&tone_runs, $&tone_level dBm in, $&tone_out dBm out per tone"
 
