@@ -13,9 +13,9 @@ import numpy as np
 
 import model_measure as measure
 
+STEP_S = 40e-9
 FIRST_STEP_S = 50e-9
-STEP_S = {"hp": 40e-9, "lp": 30e-9, "off": 40e-9}
-SETTLE_S = {"hp": 25e-9, "lp": 15e-9, "off": 25e-9}
+SETTLE_S = 25e-9
 CYCLES = 12
 CARRIER_HZ = 900e6
 MAX_STEP = "40p"
@@ -38,27 +38,25 @@ class BenchError(RuntimeError):
     pass
 
 
-def step_start(mode, step):
-    return FIRST_STEP_S + step * STEP_S[mode]
-
-
 def envelope_source(mode, levels):
     points = ["0 0", f"{FIRST_STEP_S:.6g} 0"]
     for step, level in enumerate(levels):
-        start, stop = step_start(mode, step), step_start(mode, step + 1)
-        points.append(f"{start + 1e-9:.6g} {{open_amplitude({level:.4f})}} {stop:.6g} {{open_amplitude({level:.4f})}}")
+        start = FIRST_STEP_S + step * STEP_S
+        points.append(f"{start + 1e-9:.6g} {{open_amplitude({level:.4f})}} {start + STEP_S:.6g} {{open_amplitude({level:.4f})}}")
     return f"venv_{mode} env_{mode} 0 pwl(\n+ " + "\n+ ".join(points) + " )"
 
 
 def measure_lines(mode, kind, levels):
     """One tran per mode, then the 900 MHz I and Q, supply power and currents of every step.
 
-    Each step is read over 12 cycles after it settles, for 25 ns in HP as in hp_sweep and for 15 ns
-    in LP as in lp_sweep. The idle currents come from the 20 ns before the first step, with no
-    drive. LP's VDDL current read 8 uA more over the first 10 ns than over 30 to 50 ns (model,
-    tt), so the first step keeps its 50 ns."""
+    Each step settles for 25 ns and is read over the next 12 cycles, as in hp_sweep. The idle
+    currents come from the 20 ns before the first step, with no drive. LP's VDDL current read
+    8 uA more over the first 10 ns than over 30 to 50 ns (model, tt), so the first step keeps its
+    50 ns. Every mode keeps the same step times, because the corners of every envelope source are
+    breakpoints of every run in the deck. With LP steps of 30 ns the deck took only 6 % less CPU
+    than the old one, against 25 % for KLU alone (model, tt)."""
     hp_mode, lp_mode = MODES[mode]
-    stop = step_start(mode, len(levels))
+    stop = FIRST_STEP_S + len(levels) * STEP_S
     name = f"{mode}_{kind}.txt"
     lines = [
         f"alterparam hp_mode={hp_mode}",
@@ -79,7 +77,7 @@ def measure_lines(mode, kind, levels):
         f'echo "# {" ".join(measure.TRANSISTOR_COLUMNS)}" > {name}',
     ]
     for step, level in enumerate(levels):
-        start = step_start(mode, step) + SETTLE_S[mode]
+        start = FIRST_STEP_S + step * STEP_S + SETTLE_S
         window = f"from={start:.6g} to={start + CYCLES / CARRIER_HZ:.9g}"
         lines += [
             f"meas tran out_i avg carrier_i {window}",

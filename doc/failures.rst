@@ -178,3 +178,10 @@ HP input return loss above -10 dB
       (ss_cold), and the HP IMD3 is -29.9 dBc at ss_hot and -30.1 dBc at ss_cold (two_tone). The
       HP gain is 0.5 to 0.8 dB below its old figure at each corner (sparams). K stays above 95
       below 500 MHz at every corner, so the 150 ohm termination stays. This design is kept.
+
+Solver and timing levers that moved the figures
+   Cutting the RF benches' CPU, fifteen of the levers tried were dropped, because they moved a
+   figure too far or saved too little. Among them, device bypass at the usual reltol moved HP
+   P1dB by 0.07 dB (hp_sweep, tt), 40 ps steps moved the LP gain by 0.06 dB (lp_sweep, tt), and
+   30 ns LP steps moved LP P1dB in hp_stress by 0.04 dB (hp_stress, tt). doc/bench_cpu.rst lists
+   every one with its run, and the levers that were kept.

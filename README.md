@@ -190,7 +190,8 @@ buf_2 from a static level, because the logic does not act during them (see doc/d
 hp_idle_mismatch runs bias_startup over 8 mismatch samples at tt and bounds the VDD current in
 HP, nearly all of it the main stack's, to a sigma of 6.7 % of its mean, so that three sigma stays inside the bias
 budget's 20 %. doc/crossed_corners.rst records one run of each block's shortest bench at corners
-that cross the locked ones.
+that cross the locked ones. doc/bench_cpu.rst gives the solver settings and step timing that keep
+the RF decks' CPU down, with each deck's time and figures before and after them.
 
 ## Model
 
