@@ -19,16 +19,19 @@ vtest test_source 0 pwl(0 0 2.025u 0 2.026u {vddl} 6.025u {vddl} 6.026u 0 7.025u
 venvelope envelope 0 pwl(0 0 2.0u 0 2.001u {open_amplitude(-8)} 5.9u {open_amplitude(-8)} 5.901u 0
 + 9.05u 0 9.051u {open_amplitude(-8)})
 
-* device bypass
-* ngspice skips a device whose terminals have not moved since its last evaluation, which spares
-* the bias block, the kit buffers and the idle logic-side devices on most time points.
-.option bypass=1
+* solver
+* Device bypass skips a device whose terminals have not moved since its last evaluation, which
+* spares the bias block, the kit buffers and the idle logic-side devices on most time points, and
+* KLU factors the matrix faster than the default solver. On the test from HP they cut the CPU by
+* about a third, with VDET - VREF within 4 % of a run held to 25 ps steps (selftest cut at
+* 5.95 us, tt: 119.9 against 124.4 mV in LP, 655 against 643 mV in HP).
+.option bypass=1 klu
 
 .control
 set num_threads=1
 * ngspice lowers trtol from 7 to 1 for the whole circuit once it holds an XSPICE device, which
 * triples the time points under the tone. Back at 7, VDET - VREF stays within 2 % of a run with
-* a 25 ps step (selftest, tt: 71.7 against 73.2 mV in LP, 691 against 676 mV in HP).
+* a 25 ps step (selftest, tt: 121.8 against 124.4 mV in LP, 655 against 643 mV in HP).
 set xtrtol=7
 save v(done) v(pass2) v(pass1) v(pass0) v(vddl) v(vthp) v(vthn) v(envelope)
 + v(xchip.xcore.vdet) v(xchip.xcore.vref)

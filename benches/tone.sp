@@ -24,6 +24,9 @@ venvelope envelope 0 pwl(
 + 2.04u 0 2.041u {tone} 2.07u {tone} 2.071u 0
 + 3.69u 0 3.691u {tone} 3.72u {tone} )
 
+* solver
+.option klu
+
 .control
 set num_threads=1
 save v(RFOUT) v(xchip.xcore.xbyp.xlp.gs11) v(xchip.xcore.xbyp.xlp.gs21)
