@@ -185,3 +185,83 @@ Solver and timing levers that moved the figures
    P1dB by 0.07 dB (hp_sweep, tt), 40 ps steps moved the LP gain by 0.06 dB (lp_sweep, tt), and
    30 ns LP steps moved LP P1dB in hp_stress by 0.04 dB (hp_stress, tt). doc/bench_cpu.rst lists
    every one with its run, and the levers that were kept.
+
+Harmonic trap network not kept
+   The four notes that follow belong to the trap network that was built to take the second harmonic
+   off RFOUT: a 1.08 pF and 7 nH series trap from the main drain to VSS at 1.83 GHz, a 2.5 pF drain
+   shunt, a 6.08 nH series inductor with a 0.57 pF third-harmonic notch across it, a 20 pF DC
+   block, a 10.57 nH choke, stack taps at 0.884 and 0.654 of VDD, gate caps of 2.13 and 0.18 pF,
+   and the L-C-L-C network retuned to 31.73 nH, 0.81 pF, 10.69 nH and 15 pF. It held the second
+   harmonic at -31.0 dBc or less and the third at -49.2 dBc or less at 13 dBm at every corner, with
+   0.31 dB of network loss at tt, but it missed the 2.2 V stress row at both fast corners (2.24 V,
+   hp_stress) after the three attempts in the last of these notes, with ss_hot's P1dB at 14.3 dBm.
+   A row of the specification that is met may not be missed, so the shunt-L, series-C match stays,
+   the project rows hp_h2 and hp_h3 stand pending with these figures, and the network waits for a
+   ceiling on the drive at the fast corners. With the old match the second harmonic is -9.5 to
+   -10.4 dBc and the third -30.5 to -38.0 dBc (hp_sweep, every corner).
+
+Drain ringing behind the first low-pass network
+   The first trap and low-pass network had nothing but the trap at the drain: a 3 nH trap, the
+   series inductor, and a 2 pF shunt at its far end. Above the second harmonic the trap inductor
+   and the stack's own 0.43 pF form a parallel resonance near 5.5 GHz with nothing resistive
+   across it, and the drain rang on every cycle, up to 7.9 V at 17.4 dBm (hp_sweep with the drain
+   probed, tt). A capacitor across the series inductor, which puts a notch at the third harmonic,
+   still left 7.0 V. The network now has a shunt capacitor at the drain, which holds the drain
+   under about 50 ohm from the third harmonic up, and a larger trap inductor with a smaller
+   capacitor, which leaves the choke less to tune. With 3 pF the drain peaked at 5.8 V at the same
+   output.
+
+Fast corners inductive with the choke tuned at the slow corners
+   Tuning the choke to resonate with the slow corners' MIM values, where P1dB is tightest, left
+   the fast corners 6.7 mS inductive. HP PAE at 13 dBm fell to 24.4 % at ff_hot, and ff_cold's
+   swing at P1dB rose from 3.05 to 3.16 V (hp_sweep with the stack nodes probed). The choke is
+   tuned at tt.
+
+LP branch loaded by the HP network
+   In LP the main stack is off, and the choke, the trap and the drain shunt form a tank that sits
+   near resonance at 900 MHz. Through the series inductor and the DC block it put 7 to 23 mS of
+   capacitance and up to 3.5 mS of loss on RFOUT, against -8 mS and 0.4 mS for the old match, most
+   at ss_hot, where the MIM values are high. With a 64 ohm load line, LP gain at ss_hot fell from
+   about 12.7 to 7.6 dB (sparams, S21 at 900 MHz) and LP IMD3 to -19.0 dBc (two_tone, ss_hot). A
+   retune of the L-C-L-C network alone brought IMD3 back to -25.3 dBc (two_tone, ss_hot). The
+   load line is now 60 ohm, which lowers the step-up ratio and moves the LP-state tank away from
+   resonance, and the drain shunt is 2.5 pF instead of 3. That cuts the LP loading to 6 to 18 mS
+   and 2.1 mS at most, and the retuned L-C-L-C network puts about 180 ohm on the bypass drain at
+   ss_hot. LP IMD3 is then -28.9 dBc at ss_hot (two_tone). The lower load line costs about 0.3
+   points of HP PAE at ff_hot.
+
+Peak Vds at the fast corners with the trap
+   With the trap the drain is a sine that peaks at VDD plus the swing, so the three devices share
+   about 3.6 V plus the swing at the fast corners' P1dB, and at 3.6 V the stack compresses late,
+   near its knee. Attempts at the 2.2 V row:
+
+   1. The new network on the old split (taps at 0.93 and 0.61 of VDD, gate caps 1.6 and 0.25 pF)
+      at 60 ohm. ff_cold compressed at 19.3 dBm with 3.25 V of swing and the worst device at
+      2.47 V, ff_hot at 17.6 dBm with 2.27 V (hp_sweep with the stack nodes probed, ff_cold and
+      ff_hot).
+   2. Top gate cap cut to 0.12 pF, middle one to 0.8 pF, top tap at 0.90. The top gate then
+      follows the drain, so the top device runs short of gate drive at the current peak and the
+      stack compresses earlier. ff_cold's P1dB fell to 16.6 dBm with 2.64 V of swing, but the
+      worst device was still at 2.34 V (the middle one) and ss_hot's P1dB fell to 12.6 dBm
+      (hp_sweep with the stack nodes probed, ff_cold and ss_hot).
+   3. Both taps, both gate caps and the load line (58 to 72 ohm) varied together over about 40
+      combinations at ff_cold, ff_hot and ss_hot, with a linear fit of the seven figures around
+      the best ones. ff_cold's swing at P1dB and ss_hot's P1dB move together, by about 0.35 dB of
+      ss_hot per 0.1 V of ff_cold, and the fit puts the best balance at 14.0 dBm at ss_hot near
+      2.22 V at both fast corners. At ff_hot the bottom device takes the most: it rests at about
+      1.65 V, as at ff_cold, but takes about a quarter of the swing against a sixth at ff_cold. The
+      taps at 0.884 and 0.654 of VDD with 2.13 and 0.18 pF give 2.24 V at ff_cold (18.3 dBm) and
+      at ff_hot (16.6 dBm) with ss_hot at 14.3 dBm (hp_stress and hp_sweep, each corner).
+
+   The row is missed by 0.04 V at both fast corners and the work stopped there. A split with
+   2.21 V at ff_cold (taps at 0.879 and 0.641, top gate cap 0.178 pF) put ss_hot at 13.9 dBm and
+   left ff_hot at 2.24 V (hp_sweep with the stack nodes probed), so the two locked rows cannot
+   both hold with the taps and gate caps alone. The fast corners need a ceiling on the drive,
+   which the driver does not give: at ff_cold's P1dB it swings the main gate by 0.85 V and has
+   compressed by only 0.2 dB (hp_sweep with the driver output probed, ff_cold).
+
+   With this split the fast-corner P1dB is 18.3 dBm at ff_cold and 16.6 dBm at ff_hot, set by the
+   stack, and the worst device reaches 2.1 V at about 17.4 dBm at ff_cold and 12.9 dBm at ff_hot,
+   where the bottom device rests high (hp_stress). Into a mismatched load at the drive for 14 dBm,
+   every device stays within 2.2 V up to VSWR 1.5 on the swept grid at both fast corners, and up to
+   about 1.8 (ff_cold) and 1.7 (ff_hot) between grid points (load_vswr).
