@@ -66,11 +66,15 @@ datasheet-plots:
 test-py:
 	$(PYTHON) -m pytest -q tests
 
-# gain, output P1dB and PAE per mode at the typical corner
-typ: rtl
-	signoff sim signoff/pa.toml hp_sweep --corner tt > $(BUILD)/typ_hp.log 2>&1 || { cat $(BUILD)/typ_hp.log; exit 1; }
-	signoff sim signoff/pa.toml lp_sweep --corner tt > $(BUILD)/typ_lp.log 2>&1 || { cat $(BUILD)/typ_lp.log; exit 1; }
-	$(PYTHON) tools/typ_table.py $(BUILD)/signoff/pa.sim.hp_sweep/spec/hp_sweep/tt/post.log $(BUILD)/signoff/pa.sim.lp_sweep/spec/lp_sweep/tt/post.log
+# gain, output P1dB and PAE per mode at the typical corner, and the rows that tt misses
+# signoff sim exits 1 for a missed row as for a failed run, so typ_table.py tells them apart from
+# each run's verdicts and fails only on a run without them.
+typ: rtl layout
+	signoff sim signoff/pa.toml hp_sweep --corner tt > $(BUILD)/typ_hp.log 2>&1 || true
+	signoff sim signoff/pa.toml lp_sweep --corner tt > $(BUILD)/typ_lp.log 2>&1 || true
+	$(PYTHON) tools/typ_table.py $(BUILD)/signoff/pa.sim.hp_sweep/spec/hp_sweep/tt/post.log \
+	  $(BUILD)/signoff/pa.sim.lp_sweep/spec/lp_sweep/tt/post.log $(BUILD)/typ_hp.log $(BUILD)/typ_lp.log \
+	  || { cat $(BUILD)/typ_hp.log $(BUILD)/typ_lp.log; exit 1; }
 
 # every check of the specification, at every corner, then the model's IMD3 beside the transistors'
 signoff: rtl model layout

@@ -11,7 +11,11 @@ vvddm VDDM 0 {vddl}
 vvddl VDDL 0 {vddl}
 
 * clock and reset
-vclock clock_source 0 pulse(0 {vddl} 0 1n 1n 24n 50n)
+* The clock is a squared sine with edges of about 0.8 ns (10 to 90 %) through their midpoints at
+* 0.5 ns and 25.5 ns of each 50 ns period, as a pulse with 1 ns ramps has them. A pulse source puts
+* four breakpoints a period, after each of which ngspice cuts its step tenfold and grows it back,
+* which took twice the time points of this source outside the tone (selftest cut at 1.9 us, tt).
+bclock clock_source 0 v = {vddl}/2*(1 + tanh(21.9*sin(6.283185307*20e6*(time - 0.5n))))
 rclock clock_source CLK 100
 vreset reset_source 0 pwl(0 0 200n 0 201n {vddl})
 rreset reset_source RST_N 1k

@@ -13,45 +13,39 @@ rrf rf_source RFIN 50
 rload RFOUT 0 50
 
 * HP and LP steps from 10 ns
-* HP reaches 0 dBm in, 4 dB past its P1dB drive at ff_hot and 5 dB past it at ff_cold, where P1dB
-* read 18.6 dBm, so that a higher fast-corner P1dB is still crossed. LP reaches -2 dBm, 9 dB past
-* its P1dB drive at tt (hp_stress runs). HP has two small-signal steps of 20 ns and then steps of
-* 40 ns, timed as in hp_sweep. LP keeps its steps of 40 ns at 25 ps, because its P1dB lies between
-* the -15 and -10 dBm steps, where steps of 30 ns moved it by 0.04 dB and steps of 30 ns at 30 ps
-* by 0.08 dB (hp_stress, tt).
+* HP P1dB drive lies between -8.2 dBm at ss_cold and -4.2 dBm at ff_hot, and LP P1dB drive between
+* -15 dBm at ff_cold and -9.6 dBm at ss_cold (hp_stress runs). HP has two small-signal steps of
+* 20 ns and then 1 dB steps of 40 ns from -10 to -3 dBm, timed as in hp_sweep. After the jump from
+* -25 dBm the -10, -9 and -8 dBm steps read 0.1, 0.04 and 0.01 dB low (hp_stress, tt), so the steps
+* start three below the P1dB of tt and the fast corners. At ss_cold, where no row reads this bench,
+* P1dB falls on the second and third steps and reads 0.07 dB lower than with steps from -18 dBm
+* (hp_stress, ss_cold).
+* LP has two small-signal steps of 30 ns with 15 ns of settling, as in lp_sweep, and then steps of
+* 40 ns to -8 dBm. LP P1dB lies between the -15 and -10 dBm steps, or the -10 and -8 dBm steps at
+* ss_cold, where steps of 30 ns moved it by 0.04 dB (hp_stress, tt), so those steps keep 40 ns.
+* Each envelope is delayed past the end of the other mode's run, because the corners of every
+* source are breakpoints of every run.
 venvelope envelope 0 pwl(
 + 0 0 10n 0 11n {open_amplitude(-30)} 30n {open_amplitude(-30)}
 + 31n {open_amplitude(-25)} 50n {open_amplitude(-25)}
-+ 51n {open_amplitude(-18)} 90n {open_amplitude(-18)}
-+ 91n {open_amplitude(-15)} 130n {open_amplitude(-15)}
-+ 131n {open_amplitude(-13)} 170n {open_amplitude(-13)}
-+ 171n {open_amplitude(-12)} 210n {open_amplitude(-12)}
-+ 211n {open_amplitude(-11)} 250n {open_amplitude(-11)}
-+ 251n {open_amplitude(-10)} 290n {open_amplitude(-10)}
-+ 291n {open_amplitude(-9)} 330n {open_amplitude(-9)}
-+ 331n {open_amplitude(-8)} 370n {open_amplitude(-8)}
-+ 371n {open_amplitude(-7)} 410n {open_amplitude(-7)}
-+ 411n {open_amplitude(-6)} 450n {open_amplitude(-6)}
-+ 451n {open_amplitude(-5)} 490n {open_amplitude(-5)}
-+ 491n {open_amplitude(-4)} 530n {open_amplitude(-4)}
-+ 531n {open_amplitude(-3)} 570n {open_amplitude(-3)}
-+ 571n {open_amplitude(-2)} 610n {open_amplitude(-2)}
-+ 611n {open_amplitude(-1)} 650n {open_amplitude(-1)}
-+ 651n {open_amplitude(0)} 690n {open_amplitude(0)} )
-venvelope_lp envelope_lp 0 pwl(
-+ 0 0 10n 0 11n {open_amplitude(-30)} 50n {open_amplitude(-30)}
-+ 51n {open_amplitude(-25)} 90n {open_amplitude(-25)}
-+ 91n {open_amplitude(-15)} 130n {open_amplitude(-15)}
-+ 131n {open_amplitude(-10)} 170n {open_amplitude(-10)}
-+ 171n {open_amplitude(-8)} 210n {open_amplitude(-8)}
++ 51n {open_amplitude(-10)} 90n {open_amplitude(-10)}
++ 91n {open_amplitude(-9)} 130n {open_amplitude(-9)}
++ 131n {open_amplitude(-8)} 170n {open_amplitude(-8)}
++ 171n {open_amplitude(-7)} 210n {open_amplitude(-7)}
 + 211n {open_amplitude(-6)} 250n {open_amplitude(-6)}
 + 251n {open_amplitude(-5)} 290n {open_amplitude(-5)}
 + 291n {open_amplitude(-4)} 330n {open_amplitude(-4)}
-+ 331n {open_amplitude(-3)} 370n {open_amplitude(-3)}
-+ 371n {open_amplitude(-2)} 410n {open_amplitude(-2)} )
++ 331n {open_amplitude(-3)} 370n {open_amplitude(-3)} ) td={(1-hp_mode)*1u}
+venvelope_lp envelope_lp 0 pwl(
++ 0 0 10n 0 11n {open_amplitude(-30)} 40n {open_amplitude(-30)}
++ 41n {open_amplitude(-25)} 70n {open_amplitude(-25)}
++ 71n {open_amplitude(-15)} 110n {open_amplitude(-15)}
++ 111n {open_amplitude(-10)} 150n {open_amplitude(-10)}
++ 151n {open_amplitude(-8)} 190n {open_amplitude(-8)} ) td={(1-lp_mode)*1u}
 
 * solver
-* The HP run has device bypass as in hp_sweep, and the LP run none, as in lp_sweep.
+* The HP run has device bypass as in hp_sweep, and the LP run none and steps of 30 ps, as in
+* lp_sweep.
 .option klu bypass=1 reltol=5e-4 trtol=14
 
 .control
@@ -60,14 +54,14 @@ save v(RFOUT) v(VDD) v(VDDM) v(VDDL) i(vvdd) i(vvddm) i(vvddl) v(RFIN) v(xcore.d
 define larger(a, b) (a + b + abs(a - b))/2
 
 * HP run, then LP run
-tran 40p 690n 0 40p
+tran 40p 370n 0 40p
 set hp_plot = $curplot
 alterparam hp_mode=0
 alterparam lp_mode=1
 reset
 * The .option line above holds for every run, so the LP run sets the usual values back.
 option bypass=0 reltol=1e-3 trtol=7
-tran 25p 410n 0 25p
+tran 30p 190n 0 30p
 set lp_plot = $curplot
 
 * the same waveforms in each run
@@ -126,7 +120,7 @@ end
 setplot $hp_plot
 echo "# pin_dbm pout_dbm pdc_w vds_peak_v rf_vds_peak_v drain_swing_v switch_vgs_peak_v" > hp_stress.txt
 let step = 0
-foreach pin -30 -25 -18 -15 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0
+foreach pin -30 -25 -10 -9 -8 -7 -6 -5 -4 -3
   let start = 1e-08 + step*2e-08 + 6e-09
   if step > 1
     let start = 5e-08 + (step - 2)*4e-08 + 25e-9
@@ -141,6 +135,19 @@ foreach pin -30 -25 -18 -15 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0
   meas tran drain_high max v(xcore.main_d) from=$&start to=$&stop
   meas tran drain_low min v(xcore.main_d) from=$&start to=$&stop
   let pout_dbm = 10*log10(2*(out_i^2 + out_q^2)/50/1e-3)
+  let gain = pout_dbm - ($pin)
+  if step = 0
+    let small_signal = gain
+  end
+
+  * A P1dB below the first large step would be interpolated from the small-signal steps without an
+  * error, so a line that sweep.py rejects goes into the file.
+  if step = 2
+    if gain <= small_signal - 1
+      echo "HP P1dB lies below the first large step" >> hp_stress.txt
+    end
+  end
+
   let swing = (drain_high - drain_low)/2
   echo "$pin $&pout_dbm $&pdc_w $&vds_peak $&rf_vds_peak $&swing $&vgs_peak" >> hp_stress.txt
   let step = step + 1
@@ -150,8 +157,11 @@ end
 setplot $lp_plot
 echo "# pin_dbm pout_dbm pdc_w vds_peak_v rf_vds_peak_v switch_vgs_peak_v" > lp_stress.txt
 let step = 0
-foreach pin -30 -25 -15 -10 -8 -6 -5 -4 -3 -2
-  let start = 1e-08 + step*4e-08 + 25e-9
+foreach pin -30 -25 -15 -10 -8
+  let start = 1e-08 + step*3e-08 + 15e-9
+  if step > 1
+    let start = 7e-08 + (step - 2)*4e-08 + 25e-9
+  end
   let stop = start + 12/900e6
   meas tran out_i avg carrier_i from=$&start to=$&stop
   meas tran out_q avg carrier_q from=$&start to=$&stop

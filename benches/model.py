@@ -13,12 +13,33 @@ import numpy as np
 
 import model_measure as measure
 
-STEP_S = 40e-9
-FIRST_STEP_S = 50e-9
-SETTLE_S = 25e-9
-CYCLES = 12
 CARRIER_HZ = 900e6
+CYCLES = 12
+RAMP_S = 1e-9
 MAX_STEP = "40p"
+
+# idle window and first step
+# The idle currents are read over 30 to 50 ns with no drive, because they can still move by 0.6 %
+# between 20 and 30 ns (OFF, model deck without drive, ss_cold). The fine runs read none and start
+# at 10 ns.
+IDLE_WINDOW_S = (30e-9, 50e-9)
+FIRST_STEP_S = {"coarse": 50e-9, "leak": 50e-9, "fine": 10e-9}
+
+# step length in carrier cycles, settling before the read window, and solver options of each run
+# Every step lasts whole carrier cycles, so that each ramp starts at the same carrier phase. Steps
+# of 38.5 ns put HP P1dB 0.07 dB below steps of 35 cycles (model, tt). The fine HP steps, 0.25 dB
+# apart, settle for 20 ns and run at trtol 40. That cut their time points by a quarter and moved
+# HP P1dB by 0.015 dB or less (model, tt, ss_hot and ff_cold). OFF runs without device bypass,
+# which put its leakage gain 3.5 dB off (model, tt).
+BYPASS = "klu bypass=1 reltol=5e-4 trtol=14"
+RUNS = {
+    ("hp", "coarse"): (35, 25e-9, BYPASS),
+    ("lp", "coarse"): (26, 15e-9, BYPASS),
+    ("off", "leak"): (36, 25e-9, "klu"),
+    ("hp", "fine"): (30, 20e-9, "klu bypass=1 reltol=5e-4 trtol=40"),
+    ("lp", "fine"): (26, 15e-9, BYPASS),
+}
+
 ANCHORS_DBM = (-45.0, -40.0)
 COARSE_DBM = {"hp": np.arange(-25.0, -0.9, 2.0), "lp": np.arange(-25.0, 3.1, 2.0)}
 OFF_DBM = (-20.0, -8.0)
@@ -38,47 +59,50 @@ class BenchError(RuntimeError):
     pass
 
 
-def envelope_source(mode, levels):
-    points = ["0 0", f"{FIRST_STEP_S:.6g} 0"]
-    for step, level in enumerate(levels):
-        start = FIRST_STEP_S + step * STEP_S
-        points.append(f"{start + 1e-9:.6g} {{open_amplitude({level:.4f})}} {start + STEP_S:.6g} {{open_amplitude({level:.4f})}}")
-    return f"venv_{mode} env_{mode} 0 pwl(\n+ " + "\n+ ".join(points) + " )"
+def step_plan(mode, kind, levels):
+    """Level, start, length and settling of each step of a run."""
+    cycles, settle, _ = RUNS[mode, kind]
+    length = cycles / CARRIER_HZ
+    first = FIRST_STEP_S[kind]
+    return [(float(level), first + index * length, length, settle) for index, level in enumerate(levels)]
 
 
-def measure_lines(mode, kind, levels):
-    """One tran per mode, then the 900 MHz I and Q, supply power and currents of every step.
+def envelope_source(plan):
+    points = ["0 0", f"{plan[0][1]:.9g} 0"]
+    for level, start, length, _ in plan:
+        amplitude = f"{{open_amplitude({level:.4f})}}"
+        points.append(f"{start + RAMP_S:.9g} {amplitude} {start + length:.9g} {amplitude}")
+    return "venv envelope 0 pwl(\n+ " + "\n+ ".join(points) + " )"
 
-    Each step settles for 25 ns and is read over the next 12 cycles, as in hp_sweep. The idle
-    currents come from the 20 ns before the first step, with no drive. LP's VDDL current read
-    8 uA more over the first 10 ns than over 30 to 50 ns (model, tt), so the first step keeps its
-    50 ns. Every mode keeps the same step times, because the corners of every envelope source are
-    breakpoints of every run in the deck. With LP steps of 30 ns the deck took only 6 % less CPU
-    than the old one, against 25 % for KLU alone (model, tt)."""
-    hp_mode, lp_mode = MODES[mode]
-    stop = FIRST_STEP_S + len(levels) * STEP_S
+
+def measure_lines(mode, kind, plan):
+    """The tran, then the idle currents and the 900 MHz I and Q, supply power and currents of every step.
+
+    Each step settles and is read over the next 12 cycles. A run whose first step comes after the
+    idle window also reads the idle currents."""
     name = f"{mode}_{kind}.txt"
+    _, last_start, last_length, _ = plan[-1]
     lines = [
-        f"alterparam hp_mode={hp_mode}",
-        f"alterparam lp_mode={lp_mode}",
-        "reset",
-        f"tran {MAX_STEP} {stop:.6g} 0 {MAX_STEP}",
+        f"tran {MAX_STEP} {last_start + last_length:.9g} 0 {MAX_STEP}",
         "let carrier_i = v(RFOUT)*cos(5.654866776e9*time)",
         "let carrier_q = v(RFOUT)*sin(5.654866776e9*time)",
         "let supply = -(i(vvdd)*v(VDD) + i(vvddm)*v(VDDM) + i(vvddl)*v(VDDL))",
         "let vdd_current = -i(vvdd)",
         "let vddm_current = -i(vvddm)",
         "let vddl_current = -i(vvddl)",
-        "meas tran idle_vdd avg vdd_current from=30n to=50n",
-        "meas tran idle_vddm avg vddm_current from=30n to=50n",
-        "meas tran idle_vddl avg vddl_current from=30n to=50n",
-        f'echo "# vdd_a vddm_a vddl_a" > {mode}_{kind}_idle.txt',
-        f'echo "$&idle_vdd $&idle_vddm $&idle_vddl" >> {mode}_{kind}_idle.txt',
-        f'echo "# {" ".join(measure.TRANSISTOR_COLUMNS)}" > {name}',
     ]
-    for step, level in enumerate(levels):
-        start = FIRST_STEP_S + step * STEP_S + SETTLE_S
-        window = f"from={start:.6g} to={start + CYCLES / CARRIER_HZ:.9g}"
+    if plan[0][1] >= IDLE_WINDOW_S[1]:
+        idle = f"from={IDLE_WINDOW_S[0]:.6g} to={IDLE_WINDOW_S[1]:.6g}"
+        lines += [
+            f"meas tran idle_vdd avg vdd_current {idle}",
+            f"meas tran idle_vddm avg vddm_current {idle}",
+            f"meas tran idle_vddl avg vddl_current {idle}",
+            f'echo "# vdd_a vddm_a vddl_a" > {mode}_{kind}_idle.txt',
+            f'echo "$&idle_vdd $&idle_vddm $&idle_vddl" >> {mode}_{kind}_idle.txt',
+        ]
+    lines.append(f'echo "# {" ".join(measure.TRANSISTOR_COLUMNS)}" > {name}')
+    for level, start, _, settle in plan:
+        window = f"from={start + settle:.9g} to={start + settle + CYCLES / CARRIER_HZ:.9g}"
         lines += [
             f"meas tran out_i avg carrier_i {window}",
             f"meas tran out_q avg carrier_q {window}",
@@ -91,37 +115,42 @@ def measure_lines(mode, kind, levels):
     return lines
 
 
-def deck(title, runs, root):
-    """An ngspice deck of pa_core with its bypass branch, driven through 50 ohm, one tran per run."""
+def deck(mode, kind, levels, root):
+    """An ngspice deck of pa_core with its bypass branch in one mode, driven through 50 ohm.
+
+    Every run has a deck of its own, because ngspice takes the corners of every source in a deck
+    as breakpoints of every run."""
     env = os.environ
-    sources = [envelope_source(mode, levels) for mode, _, levels in runs]
-    for mode in MODES:
-        if mode not in [run[0] for run in runs]:
-            sources.append(f"venv_{mode} env_{mode} 0 0")
-    first_hp, first_lp = MODES[runs[0][0]]
-    control = ["set num_threads=1", "save v(RFOUT) v(VDD) v(VDDM) v(VDDL) i(vvdd) i(vvddm) i(vvddl)"]
-    for mode, kind, levels in runs:
-        control += measure_lines(mode, kind, levels)
+    hp_mode, lp_mode = MODES[mode]
+    plan = step_plan(mode, kind, levels)
     return "\n".join([
-        f"model {title}: caystack core at 900 MHz, stepped input power per mode",
+        f"model {mode} {kind}: caystack core at 900 MHz, stepped input power",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {root}/benches/core_harness.spice",
         f".include {root}/circuits/pa_bypass.spice",
-        f".param hp_mode={first_hp} lp_mode={first_lp} vthn=0.5",
+        f".param hp_mode={hp_mode} lp_mode={lp_mode} vthn=0.5",
         ".func open_amplitude(dbm) {2*sqrt(0.1*10**(dbm/10))}",
-        ".option klu",
-        *sources,
-        "brf rf_source 0 v = (hp_mode*v(env_hp) + lp_mode*v(env_lp) + (1 - hp_mode - lp_mode)*v(env_off))"
-        "*sin(6.283185307*900e6*time)",
+        f".option {RUNS[mode, kind][2]}",
+        envelope_source(plan),
+        "brf rf_source 0 v = v(envelope)*sin(6.283185307*900e6*time)",
         "rrf rf_source RFIN 50",
         "rload RFOUT 0 50",
         ".control",
-        *control,
+        "set num_threads=1",
+        "save v(RFOUT) v(VDD) v(VDDM) v(VDDL) i(vvdd) i(vvddm) i(vvddl)",
+        *measure_lines(mode, kind, plan),
         ".endc",
         ".end",
         "",
     ])
+
+
+def simulate(folder, root, runs):
+    for mode, kind, levels in runs:
+        name = f"{mode}_{kind}"
+        (folder / f"{name}.sp").write_text(deck(mode, kind, levels, root))
+        run(["ngspice", "-b", f"{name}.sp"], folder / f"{name}.log", folder)
 
 
 def run(command, log, cwd):
@@ -183,8 +212,7 @@ def characterise(folder, root, unmeasured):
     # coarse sweeps and OFF leakage
     coarse = {mode: np.concatenate((ANCHORS_DBM, COARSE_DBM[mode])) for mode in ("hp", "lp")}
     runs = [("hp", "coarse", coarse["hp"]), ("lp", "coarse", coarse["lp"]), ("off", "leak", np.array(OFF_DBM))]
-    (folder / "coarse.sp").write_text(deck("coarse", runs, root))
-    run(["ngspice", "-b", "coarse.sp"], folder / "coarse.log", folder)
+    simulate(folder, root, runs)
 
     sweeps = {}
     for mode, kind, levels in runs:
@@ -205,9 +233,7 @@ def characterise(folder, root, unmeasured):
             continue
         steps = np.arange(-FINE_SPAN_DB, FINE_SPAN_DB + FINE_STEP_DB / 2, FINE_STEP_DB)
         fine_runs.append((mode, "fine", np.round(found["pin_p1db_dbm"] + steps, 4)))
-    if fine_runs:
-        (folder / "fine.sp").write_text(deck("fine", fine_runs, root))
-        run(["ngspice", "-b", "fine.sp"], folder / "fine.log", folder)
+    simulate(folder, root, fine_runs)
     transistor = {}
     for mode, kind, levels in fine_runs:
         fine = checked(read(folder, f"{mode}_fine.txt", measure.transistor_sweep), levels, f"{mode}_fine.txt")

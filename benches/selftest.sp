@@ -10,14 +10,23 @@ vmode0 mode0_source 0 0
 vtest test_source 0 pwl(0 0 2.025u 0 2.026u {vddl} 6.025u {vddl} 6.026u 0 7.025u 0 7.026u {vddl})
 
 * tester tone
-* The tone is on only while a test steps through its states: from 150 ns before the test from HP
-* starts (2.15 us) to after its DONE (5.85 us), and from 150 ns before the OFF dwell of the test
-* from OFF (9.2 us, after the reference wait) to the end. Under the tone ngspice takes about
-* 10000 time points a microsecond against 1700 without it, so the tone all the time would make
-* the run half as long again (selftest, tt). The deck checks from DONE that the tone was on
-* through every dwell and break of each test.
-venvelope envelope 0 pwl(0 0 2.0u 0 2.001u {open_amplitude(-8)} 5.9u {open_amplitude(-8)} 5.901u 0
-+ 9.05u 0 9.051u {open_amplitude(-8)})
+* A production tester may pulse its source, so the tone is on only where a decision sees it. For
+* the test from HP it stays on from 150 ns before the test through the OFF decision, so that the
+* hold node starts the OFF dwell from the HP level. Every other decision gets the tone from 355 ns
+* before the comparator's latch to 10 ns after the clock that takes the decision. That is more
+* than twice the time that VDET - VREF takes to come within 2 % of its level under a steady tone,
+* at most 160 ns in LP and 145 ns in HP, and 7 ns in OFF within 2 % of the threshold step
+* (selftest with the tone pulsed and steady, tt and ss_cold). The decisions fall on fixed clocks
+* 25 apart, the first of the test from OFF after its 40-clock reference wait, and the deck checks
+* every window from DONE.
+.param tone_on={open_amplitude(-8)}
+venvelope envelope 0 pwl(0 0
++ 2.0u 0 2.001u {tone_on} 3.36u {tone_on} 3.361u 0
++ 4.195u 0 4.196u {tone_on} 4.61u {tone_on} 4.611u 0
++ 5.445u 0 5.446u {tone_on} 5.86u {tone_on} 5.861u 0
++ 9.595u 0 9.596u {tone_on} 10.01u {tone_on} 10.011u 0
++ 10.845u 0 10.846u {tone_on} 11.26u {tone_on} 11.261u 0
++ 12.095u 0 12.096u {tone_on} 12.51u {tone_on} 12.511u 0)
 
 * solver
 * Device bypass skips a device whose terminals have not moved since its last evaluation, which
@@ -35,7 +44,7 @@ set num_threads=1
 set xtrtol=7
 save v(done) v(pass2) v(pass1) v(pass0) v(vddl) v(vthp) v(vthn) v(envelope)
 + v(xchip.xcore.vdet) v(xchip.xcore.vref)
-tran 1n 12.6u 0 5n
+tran 1n 12.56u 0 5n
 let half = v(vddl)[0] / 2
 let clock_period = 50n
 let detector = v(xchip.xcore.vdet) - v(xchip.xcore.vref)
@@ -56,29 +65,43 @@ let done_to = vector(2)
 let done_from[0] = 2.025u
 let done_to[0] = 7.025u
 let done_from[1] = 7.5u
-let done_to[1] = 12.6u
+let done_to[1] = 12.56u
 let done_rise = vector(2)
 let tone_low = vector(2)
+let lead = 350n
 let index = 0
 while index < 2
   let in_window = done_high * (time gt done_from[index]) * (time le done_to[index])
   let done_rise[index] = vecmin(time + (1 - in_window))
   if done_rise[index] < 1
-    * tone through the OFF dwell, every break and the HP sample
-    let tone_window = (time ge done_rise[index] - 66 * clock_period) * (time le done_rise[index])
+    * decision instants, OFF, LP and HP, and the tone over each one's window
+    let hp_time = done_rise[index] - clock_period
+    let decision = vector(3)
+    let decision[0] = hp_time - 50 * clock_period
+    let decision[1] = hp_time - 25 * clock_period
+    let decision[2] = hp_time
+    let tone_window = (time ge decision[0] - lead) * (time le decision[0] + clock_period)
+    if index eq 0
+      let tone_window = (time ge done_rise[0] - 75 * clock_period) * (time le decision[0] + clock_period)
+    end
+    let tone_window = tone_window + (time ge decision[1] - lead) * (time le decision[1] + clock_period)
+    let tone_window = tone_window + (time ge decision[2] - lead) * (time le decision[2] + clock_period)
     let tone_low[index] = vecmin(v(envelope) + (1 - tone_window) * tone) lt 0.99 * tone
+
+    * detector at the three decisions
+    let off_time = decision[0]
+    let lp_time = decision[1]
+    if index eq 0
+      meas tran vdet_off_v find detector at=$&off_time
+      meas tran vdet_lp_v find detector at=$&lp_time
+      meas tran vdet_hp_v find detector at=$&hp_time
+    else
+      meas tran vdet_off_from_off_v find detector at=$&off_time
+      meas tran vdet_lp_from_off_v find detector at=$&lp_time
+      meas tran vdet_hp_from_off_v find detector at=$&hp_time
+    end
   end
   let index = index + 1
-end
-
-* detector at the three decisions of the test from HP
-if done_rise[0] < 1
-  let hp_time = done_rise[0] - clock_period
-  let lp_time = hp_time - 25 * clock_period
-  let off_time = hp_time - 50 * clock_period
-  meas tran vdet_off_v find detector at=$&off_time
-  meas tran vdet_lp_v find detector at=$&lp_time
-  meas tran vdet_hp_v find detector at=$&hp_time
 end
 
 * self-test levels for pass_bits.py
@@ -87,7 +110,7 @@ end
 * line, so that pass_bits.py fails.
 echo "# DONE PASS2 PASS1 PASS0 VDDL, volts" > pass_levels.txt
 let index = 0
-foreach read_time 6.95u 12.59u
+foreach read_time 6.95u 12.55u
   let done_v = -1000
   let pass2_v = -1000
   let pass1_v = -1000

@@ -1,4 +1,5 @@
-"""Prints Rollett K and the magnitude of delta over 0.1 to 3 GHz, and S11 at 900 MHz, for the high- and low-power modes."""
+"""Prints Rollett K and the magnitude of delta over 0.1 to 3 GHz, and S11 at 900 MHz and its worst from 850 to
+950 MHz, for the high- and low-power modes."""
 
 import os
 import sys
@@ -9,6 +10,7 @@ import skrf
 
 BAND_HZ = (0.1e9, 3e9)
 CARRIER_HZ = 900e6
+CHANNEL_HZ = (850e6, 950e6)
 EDGE_TOLERANCE = 1e-6
 FEWEST_POINTS = 10
 UNILATERAL_K = 1e9
@@ -54,6 +56,18 @@ def s11_db(frequency, s):
     return 20 * np.log10(max(magnitude, 10 ** (MATCHED_S11_DB / 20)))
 
 
+def s11_band_db(frequency, s):
+    """Worst |S11| in dB from 850 to 950 MHz, over the sweep's points inside and both band edges."""
+    low, high = CHANNEL_HZ
+    if not (frequency[0] <= low and high <= frequency[-1]):
+        raise StabilityError(f"the sweep does not cover {low / 1e6:g} to {high / 1e6:g} MHz")
+    magnitude = np.abs(s[:, 0, 0])
+    inside = magnitude[(frequency > low) & (frequency < high)]
+    edges = np.interp(CHANNEL_HZ, frequency, magnitude)
+    worst = float(np.max(np.concatenate((inside, edges))))
+    return 20 * np.log10(max(worst, 10 ** (MATCHED_S11_DB / 20)))
+
+
 def stability_figures(network):
     if network.nports != 2:
         raise StabilityError(f"{network.nports} ports, not 2")
@@ -63,7 +77,7 @@ def stability_figures(network):
     k, delta = rollett(s)
     worst = int(np.argmin(k))
     return {"k_min": k[worst], "k_min_ghz": frequency[worst] / 1e9, "delta_max": delta.max(),
-            "s11_db": s11_db(frequency, s)}
+            "s11_db": s11_db(frequency, s), "s11_band_db": s11_band_db(frequency, s)}
 
 
 def read_network(path):

@@ -3,20 +3,23 @@ two_tone: caystack core, two tones at 898 and 902 MHz, levels stepped onto each 
 .include leaf_cells.spice
 .include core_harness.spice
 .include ../circuits/pa_bypass.spice
-.param hp_mode=1 lp_mode=0 vthn=0.5 tone_dbm=-30
+.param hp_mode=1 lp_mode=0 vthn=0.5
 
 * RF ports
-* Each tone has tone_dbm of available power. vgain carries only the small-signal drive of the AC
-* run that sets each mode's first level.
-.func open_amplitude(dbm) {2*sqrt(0.1*10**(dbm/10))}
-brf rf_source 0 v = open_amplitude(tone_dbm)*(sin(6.283185307*898e6*time) + sin(6.283185307*902e6*time))
+* vtone sets the open-circuit amplitude of each tone, and the control block alters it between the
+* levels of one transient. Its 1 ns RC turns each change into a smooth ramp. vgain carries only the
+* small-signal drive of the AC run that sets each mode's first level.
+vtone tone_set 0 dc 0
+rtone tone_set tone_amplitude 1k
+ctone tone_amplitude 0 1p
+brf rf_source 0 v = v(tone_amplitude)*(sin(6.283185307*898e6*time) + sin(6.283185307*902e6*time))
 vgain rf_source rf_drive dc 0 ac 1
 rrf rf_drive RFIN 50
 rload RFOUT 0 50
 
 * solver
-* Device bypass, as in hp_sweep, moved HP IMD3 by 0.14 dB (two_tone, tt), so this deck runs
-* without it.
+* Device bypass moved the IMD3 of one HP level by 0.14 dB in one run and by 0.01 dB in another
+* (two_tone, tt), so this deck runs without it.
 .option klu
 
 .control
@@ -30,7 +33,11 @@ set wr_vecnames
 setplot const
 let tone_target = 0
 let settle = 0
+let later_settle = 0
 let finish = 0
+let window_from = 0
+let window_to = 0
+let tone_amplitude = 0
 let tone_level = 0
 let tone_runs = 0
 let last_level = 0
@@ -50,48 +57,67 @@ foreach mode hp lp
     alterparam hp_mode=1
     alterparam lp_mode=0
     let tone_target = 5
-    let settle = 150e-9
+    let settle = 120e-9
+    let later_settle = 20e-9
   else
     alterparam hp_mode=0
     alterparam lp_mode=1
     let tone_target = -5
-    let settle = 100e-9
+    let settle = 60e-9
+    let later_settle = 10e-9
   end
-  let finish = settle + 250e-9
+  * The transient is long enough for three levels. With two, the next reset drops it where it paused.
+  let finish = settle + 3*250e-9 + 2*later_settle + 1e-9
 
   * first level from the small-signal gain
   reset
   ac lin 1 900e6 900e6
   let tone_level = tone_target - db(2*v(RFOUT))
 
-  * up to three levels, each settled for 150 ns (HP) or 100 ns (LP) and measured over 250 ns
+  * up to three levels in one transient, each measured over 250 ns
   * 250 ns holds whole cycles of every difference of 894, 898, 902 and 906 MHz. Until two levels
   * bracket the target, each next level moves by the last slope and 0.3 dB beyond it. A bracket
   * wider than 1 dB gets a level between its ends aimed at the target. two_tone.py judges the result.
-  * The HP stack's bias moves IMD3 by 0.2 dB between 60 and 150 ns after the tones start, and by
-  * 0.04 dB after that (tt, ss_cold). LP IMD3 moves by less than 0.001 dB after 100 ns (tt, ss_hot).
-  * Steps of 40 ps read IMD3 0.06 dB and the output 0.03 dB away from 25 ps steps at half the CPU
-  * time (tt, HP at 5 dBm per tone).
+  * The transient pauses at the end of each window, and the next level starts there from the bias
+  * that the last one left. The first level settles from the idle state for 120 ns (HP) or 60 ns
+  * (LP), and a later level for 20 ns (HP) or 10 ns (LP). IMD3 read within 0.016 dB of 150 and
+  * 100 ns of settling, and a later level within 0.04 dB of a window 250 ns on (tt, ss_hot). The
+  * HP IMD3 still falls by 0.06 to 0.09 dB per 100 ns after 150 ns (tt, ss_hot).
+  * Steps of 40 ps read HP IMD3 0.19 dB and the output 0.03 dB above steps of 25 ps (tt, first HP
+  * level). Steps of 50 ps moved HP IMD3 by a further 0.08 dB at tt and by 0.5 dB at ff_cold, where
+  * it lies near a null.
   let tone_runs = 0
   let slope = 1
   let below_found = 0
   let above_found = 0
+  let window_from = settle
   while tone_runs < 3
-    alterparam tone_dbm = $&tone_level
-    reset
-    tran 40p $&finish 0 40p
+    let window_to = window_from + 250e-9
+    let tone_amplitude = 2*sqrt(0.1*10^(tone_level/10))
+    alter vtone dc = $&tone_amplitude
+
+    * A stop that was met holds for every later point, and delete all drops the save list with it.
+    delete all
+    save v(RFOUT)
+    stop when time > $&window_to
+    if tone_runs = 0
+      tran 40p $&finish 0 40p
+    else
+      resume
+    end
+
     let tone_runs = tone_runs + 1
     wrdata two_tone_{$mode}_{$&tone_runs}.dat v(RFOUT)
-    echo "$mode $&tone_level $&settle $&finish two_tone_{$mode}_{$&tone_runs}.dat" >> two_tone.txt
+    echo "$mode $&tone_level $&window_from $&window_to two_tone_{$mode}_{$&tone_runs}.dat" >> two_tone.txt
 
     let low_i = v(RFOUT)*cos(6.283185307*898e6*time)
     let low_q = v(RFOUT)*sin(6.283185307*898e6*time)
     let high_i = v(RFOUT)*cos(6.283185307*902e6*time)
     let high_q = v(RFOUT)*sin(6.283185307*902e6*time)
-    meas tran tone_low_i avg low_i from=$&settle to=$&finish
-    meas tran tone_low_q avg low_q from=$&settle to=$&finish
-    meas tran tone_high_i avg high_i from=$&settle to=$&finish
-    meas tran tone_high_q avg high_q from=$&settle to=$&finish
+    meas tran tone_low_i avg low_i from=$&window_from to=$&window_to
+    meas tran tone_low_q avg low_q from=$&window_from to=$&window_to
+    meas tran tone_high_i avg high_i from=$&window_from to=$&window_to
+    meas tran tone_high_q avg high_q from=$&window_from to=$&window_to
     let tone_out = 10*log10((tone_low_i^2 + tone_low_q^2 + tone_high_i^2 + tone_high_q^2)/50/1e-3)
     echo "two_tone: $mode level $&tone_runs, $&tone_level dBm in, $&tone_out dBm out per tone"
 
@@ -111,6 +137,7 @@ foreach mode hp lp
     end
 
     * next level
+    let window_from = window_to + later_settle
     if below_found + above_found > 1
       if above_out - below_out <= 1
         break

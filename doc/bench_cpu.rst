@@ -273,10 +273,174 @@ need their 150 ns of settling and 250 ns of window at 40 ps, and the deck runs a
 a mode. The model keeps every sweep at 40 ns a step and 40 ps, with neither bypass nor a shorter
 first step, so it gained only what KLU gives.
 
-lp_idle takes about 100 time points a clock period, most of them at the clock's edges, where
-ngspice restarts its step after each breakpoint and each event of the logic. The clock's edges
+Before the comparator's clock was gated (next section), lp_idle took about 100 time points a
+clock period, most of them at the clock's edges, where ngspice restarts its step after each
+breakpoint and each event of the logic. The clock's edges
 are in the chip harness, and the 2.2 us run is what the logic and the bypass replica need, so
 only KLU was left. threshold runs a small circuit over 47,500 time points of 40 ps, and its
 result is on a knife edge by construction, because its threshold pins sit exactly at the
 detector step that this bench printed at tt. Every change of the time step or the tolerances
 moved the trip by a clock or a step, so the deck is unchanged.
+
+The chip decks
+--------------
+
+selftest, tone and lp_idle run pa_chip with pa_ctrl co-simulated. Their time was measured on
+scratch copies of each run's deck, reading ngspice's own counts of time points and iterations,
+because the machine's CPU per iteration varied by up to a factor of two with its load.
+
+The comparator was clocked on every CLK edge, with or without the detector, and its latch set
+most of the time points outside an RF tone. With the comparator's clock held low, tone took
+20,900 iterations against 54,900, and its RF windows only about 15 % of the total (tone, tt).
+The comparator's first clock stage is now a NAND with DET_EN, as the off state needs anyway, so
+the latch rests precharged and CMP holds while the detector is off. tone took 27 s against 52 to
+69 s before, and lp_idle 20 s against 33 s, with hp_gain_db and lp_gain_db within 0.002 dB and the
+LP current 9 uA lower, the comparator's own switching current (tone and lp_idle, tt).
+
+In the selftest nearly all the work lies under the tester's tone, about 7.5 us of the 12.6 us
+run. There ngspice takes about 8 time points a cycle in OFF, 15 in LP and 21 in HP, a quarter of
+them rejected, at about 3.5 iterations each, while outside the tone the clock's edges set the
+step. The levers, each read on the run cut after the test from HP (5.95 us), were these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Iterations
+     - VDET - VREF in LP and HP
+     - Kept
+   * - The deck as it was (trtol back at 7, 1 ns maximum step)
+     - 217,000, read without the ngspice settings that signoff adds
+     - 121.8 and 655 mV
+     - reference for the others
+   * - Maximum step of 25 ps throughout
+     - 660,000
+     - 124.4 and 643 mV
+     - the accuracy reference, not a deck
+   * - Device bypass, KLU, 5 ns maximum step outside the tone, comparator gated
+     - 216,000
+     - 119.9 and 655 mV
+     - yes, about a third less CPU at the same iterations
+   * - trtol 12 or 15 on top
+     - 167,000 and 160,000
+     - 117.4 and 669 mV, 117.2 and 673 mV
+     - no, VDET moves 5 to 6 %
+   * - reltol 2e-3 on top
+     - 162,000
+     - 116.9 and 665 mV
+     - no, as above
+   * - vntol 1e-4 on top
+     - 279,000
+     - 123.0 and 651 mV
+     - no, more rejected steps
+   * - A fixed step of 60 or 80 ps with trtol 50
+     - 313,000 and 245,000
+     - 122.4 and 655 mV, 120.9 and 667 mV
+     - no, more iterations
+
+The trtol and reltol levers cut a quarter of the iterations, but the detector then reads 5 to 6 %
+off the 25 ps run, against 2 to 4 % for the kept deck, so the selftest keeps trtol at 7. With two
+tests of about 3.5 us of tone each, the deck took 459 s at tt against 57 s for hp_sweep (each run
+alone), eight times as much.
+
+Pulsed tone and a smooth clock
+------------------------------
+
+A production tester may pulse its source, so the selftest now pulses the tone, as far as no
+decision gets easier. For the test from HP the tone stays on from 150 ns before the test through
+the OFF decision, as before, so the hold node starts the OFF dwell from the HP level. Every other
+decision gets the tone from 355 ns before the comparator's latch to 10 ns after the clock that
+takes the decision, and the deck checks every window against DONE. The lead was set from the time
+that VDET - VREF takes, once the tone is on, to come within 2 % of the level of a run whose tone is
+on through each test, read at every nanosecond on the same deck and compared instant by instant,
+so that the comparator's kickback ripple of about 2 mV cancels. In OFF the level is a fraction of
+a millivolt, so there the band is 2 % of the threshold step, 0.32 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Decision
+     - tt, pulsed against steady
+     - tt, settled after
+     - ss_cold, pulsed against steady
+     - ss_cold, settled after
+   * - OFF, test from HP
+     - -0.195 against -0.195 mV
+     - tone on through the dwell
+     - -0.014 against -0.014 mV
+     - tone on through the dwell
+   * - LP, test from HP
+     - 120.36 against 119.96 mV (+0.33 %)
+     - 149 ns
+     - 124.19 against 124.61 mV (-0.34 %)
+     - 117 ns
+   * - HP, test from HP
+     - 630.2 against 630.6 mV (-0.06 %)
+     - 101 ns
+     - 626.2 against 627.1 mV (-0.13 %)
+     - 145 ns
+   * - OFF, test from OFF
+     - -0.286 against -0.291 mV
+     - 7 ns
+     - -0.116 against -0.147 mV
+     - 0 ns
+   * - LP, test from OFF
+     - 120.06 against 120.76 mV (-0.58 %)
+     - 160 ns
+     - 124.19 against 124.48 mV (-0.24 %)
+     - 124 ns
+   * - HP, test from OFF
+     - 628.7 against 628.6 mV (+0.01 %)
+     - 102 ns
+     - 627.3 against 626.9 mV (+0.06 %)
+     - 143 ns
+
+Every decision reads within 0.6 % of the steady tone, and the 355 ns lead is more than twice the
+longest settling, 160 ns (LP, tt). With the clock as a pulse source the OFF decision of the test
+from OFF took 154 ns (tt), because every clock edge kicked the detector differently while the
+tone came on, so OFF keeps the same lead as LP and HP. A tone that came on 50 ns before the test
+from HP, 100 ns later than before, left the OFF decision within its band but moved the detector by
+more than 0.32 mV for the first microsecond of the OFF dwell (tt and ss_cold), so the tone keeps
+its 150 ns there.
+
+Outside the tone most time points sat at the clock's edges. A pulse source puts four breakpoints
+into every period, and after each one ngspice cuts its step to a tenth and grows it back, which
+took about 40 time points a period with the comparator resting. The chip harness now makes the
+clock as a squared sine, vddl/2 (1 + tanh(21.9 sin(2 pi 20 MHz (t - 0.5 ns)))), with its edges'
+midpoints where the pulse had them and 0.8 ns from 10 to 90 %, and the step then follows the
+truncation error alone. Over the first 1.9 us of the selftest, before any tone, it took 691 time
+points and 3,126 iterations against 1,550 and 5,188 (tt). The tone and lp_idle benches use the
+same harness and moved within their tolerances: hp_gain_db by +0.024, +0.011 and +0.014 dB,
+lp_gain_db by -0.016, -0.011 and -0.004 dB, arm_overlap_ns stayed 0, and the LP currents moved by
+0.01 % or less (tone and lp_idle, tt, ss_hot and ff_cold, each run with the old harness and the
+new). Neither of those decks got faster, because the tone windows and the bias settling set
+their steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - selftest at tt
+     - Accepted time points
+     - CPU
+   * - Tone through each test, pulse-source clock (the deck at 933eeb7)
+     - 93,081
+     - 459 s alone; 446 s beside the runs below
+   * - Tone pulsed, 400, 300 and 200 ns ahead of LP, HP and OFF, pulse-source clock
+     - 58,324
+     - 302 s
+   * - Tone through each test, squared-sine clock
+     - 87,692
+     - 411 s
+   * - Tone pulsed 355 ns ahead, squared-sine clock (the deck)
+     - 51,247
+     - 248 s, and 258 s in a later run started with hp_sweep, which took 48 s
+
+At ss_cold the same steps took the deck from 90,735 to 48,314 time points. About 80 % of the
+deck's time points now lie under the tone, 12,300 of them in the OFF dwell of the test from HP
+that the tone must cover, and each LP or HP decision takes about 5,600 and 7,400. Even with every
+lead cut to twice its settling time the deck would keep about 45,000 time points, and it stays
+above three times hp_sweep's CPU: 248 to 258 s against 48 to 61 s for hp_sweep in the same hour,
+about 4.2 to 5.4 times (tt). Three levers were tried and recorded here:
+the pulsed tone, the squared-sine clock, and the trtol and reltol levers of the section above,
+which the detector's accuracy rules out.
+

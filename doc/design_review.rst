@@ -249,9 +249,10 @@ read by one fresh reviewer. The findings keep the review's own numbers.
      - minor
      - sparams prints hp_s11_db and lp_s11_db, and hp_sweep prints h2_dbc and h3_dbc at
        13 dBm. HP S11 is -7.8 to -9.1 dB with the new bottom device. H2 is -9.7 to -10.9 dBc at
-       13 dBm output (hp_sweep, every corner). No row limits either.
-     - sparams, hp_sweep.
-     - open (printed, not improved)
+       13 dBm output (hp_sweep, every corner). The input was later matched (finding 24), and the
+       harmonics became project rows, which stand pending (finding 19).
+     - sparams (hp_s11), hp_sweep (hp_h2, hp_h3).
+     - input fixed, harmonics open
 
 
 Found while building the model, logic and flow
@@ -364,3 +365,148 @@ operating-point and transient decks at the five locked corners.
        pfet area or standard-threshold pfets would cut the loop's share.
      - hp_idle_mismatch (8 samples).
      - accepted
+
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The built specification was read as netlists, benches and documents and run whole from a clean
+clone, and the changed plan (HP output network, HP input, off state, drawn HP stages and remaining
+blocks, CPU budget) was read by one fresh reviewer. The findings keep the review's own numbers.
+Findings 20, 21 and 23 belong to the off state, which is not built yet, except the comparator's
+clock gate of finding 21, which came first because it also cuts the run time of every pa_chip
+bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 18
+     - CI took 54 minutes and 312 CPU-minutes on 8 cores, 185 of them in the 13 selftest runs.
+     - serious
+     - The RF decks use KLU, device bypass at a tighter reltol where it moved no figure, 40 ps
+       steps in the HP sweeps and shorter small-signal steps, each checked against the old deck
+       figure by figure. The comparator rests while DET_EN is low. The selftest pulses the
+       tester's tone as finding 27 allows and takes its clock from a squared sine without
+       breakpoints, which took it from 93,000 to 51,000 time points and from 459 to about 250 s
+       at tt. Its tone must still cover the OFF dwell of the test from HP and about 400 ns before
+       each of five decisions, so it stays over its share at about 4.2 to 5.4 times hp_sweep's CPU
+       after three recorded levers (doc/bench_cpu.rst).
+     - CPU of every deck and fault from a clean-clone CI run (README, doc/bench_cpu.rst).
+     - STATUS18
+   * - 19
+     - A second-harmonic trap puts the drain's whole fundamental swing on top of VDD, so the
+       worst device at ff_hot would rise from 2.15 V to about 2.35 V.
+     - serious
+     - A trap and low-pass network was built and the stack rebalanced for a sinusoidal drain
+       (taps, gate caps, load line, about 40 combinations). It held H2 at -31.0 dBc or less, but
+       the worst device reached 2.24 V at both fast corners while ss_hot's P1dB fell to 14.3 dBm
+       (doc/failures.rst). The first shunt-L, series-C match stays (finding 25), and the
+       datasheet gives the harmonic levels that a radio's own filter must take down.
+     - hp_stress at ff_cold and ff_hot (hp_vds_peak); project rows hp_h2 and hp_h3 (hp_sweep,
+       pending with the first match's figures and the trap's as the best reached).
+     - open (first match kept)
+   * - 20
+     - The OFF current's account missed the 93 kohm bleed, and a single always-on divider small
+       enough for 5 uA settles the lower tap in about 5 us.
+     - serious
+     - Not built yet: switched dividers and bleed with a 5 Mohm keeper.
+     - off_idle, bias_startup (re-enable from OFF), when built.
+     - open
+   * - 21
+     - With CLK running in OFF, the comparator's input pairs precharge about 50 fF a cycle and
+       pa_ctrl's flops draw about 5 uA.
+     - serious
+     - The comparator's first clock stage is a NAND with DET_EN, so the latch rests precharged
+       and CMP holds while the detector is off. pa_ctrl's clock gate is not built yet.
+     - threshold, selftest and tone at every corner; off_idle and the flow's power report when
+       the off state is built.
+     - open (comparator done)
+   * - 22
+     - The plan's per-deck limits summed to about 165 CPU-minutes before any drawn cell's
+       configuration, against 160.
+     - serious
+     - The architecture's CPU table gives each deck a share, 148 CPU-minutes in all with the
+       planned limiter's rows. The decks were cut as in finding 18, and each fault runs on the
+       bench that catches it (hp_sweep, the model, the logic bench and LVS).
+     - CPU of every deck and fault from a clean-clone CI run (README, doc/bench_cpu.rst).
+     - STATUS22
+   * - 23
+     - An OFF row on every device can never pass, because the trap and DC-block capacitors and
+       the pocket diodes see up to 3.6 V in OFF.
+     - minor
+     - The row will bound transistors' terminal pairs only.
+     - off_idle, when built.
+     - open
+   * - 24
+     - The HP input returned -7.8 dB at ff_cold, and the 150 ohm termination that holds K below
+       500 MHz at the fast corners limits any retune.
+     - minor
+     - A series 7.4 nH inductor between the switch's HP throw and the driver tunes out the
+       input's 42 ohm of capacitive reactance, and the driver's feedback resistor falls from 607
+       to 520 ohm, which restores the HP IMD3 that the matched source cost. The termination
+       stays.
+     - sparams (project row hp_s11, hp_k and hp_delta at every corner).
+     - fixed
+
+Review of the first landing beyond the specification
+----------------------------------------------------
+
+933eeb7 was run whole from a clean clone. An absorber network for the harmonics and the plan's
+CPU table were then read by one fresh reviewer, who worked them by hand and simulated nothing.
+The findings keep the review's own numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 25
+     - An absorber resonant at 2f0 at the drain, with a series blocking tank and a low-pass
+       section, detunes with the MIM spread (H2 near -28 dBc at ss and ff), moves the drain's 2f0
+       termination far enough to cost about 2.5 dB of P1dB at ss_hot, and loads RFOUT in LP with
+       4 to 9 mS of loss, which takes LP IMD3 at ss_hot near -27.9 dBc.
+     - serious
+     - The first match stays. A later network is taken only when it shows, before any HP sweep,
+       a 2f0 and 3f0 termination at the drain within about 20 % of the first match's at all five
+       corners and an LP-state admittance at RFOUT within 2 mS of loss and 18 mS in all, and
+       then passes hp_sweep, hp_stress, two_tone and lp_sweep at all five corners.
+     - hp_sweep (h2_dbc and h3_dbc at every corner, project rows hp_h2 and hp_h3, pending).
+     - open (first match kept)
+   * - 26
+     - The CPU table gave all planted faults 15 CPU-minutes, but main_bias_mirror_tenth reruns
+       the model at all five corners, about 28 CPU-minutes on its own, with the model at 5.7
+       CPU-minutes a corner.
+     - serious
+     - The table carries that fault as five model runs, and the model is held to 3 CPU-minutes a
+       run. STATUS26
+     - CPU of the model and of each fault from a clean-clone CI run (README).
+     - STATUS26B
+   * - 27
+     - A tone gated to short windows would make the OFF decision of the test from HP easier,
+       because the hold node would start that dwell without the HP level.
+     - minor
+     - The tone stays on from 150 ns before the test from HP through its OFF decision, and before
+       every other decision it comes on 355 ns ahead of the comparator's latch, more than twice
+       the longest time that VDET - VREF takes to come within 2 % of its steady-tone level (160 ns,
+       LP at tt). At tt and ss_cold every decision read within 0.6 % of a run with the tone on
+       through each test, and the deck checks every window from DONE.
+     - selftest (function and function_mismatch, the six detector levels), doc/bench_cpu.rst.
+     - fixed
+
+The plan then gained a drain swing limiter for load mismatch, read by one fresh reviewer by hand.
+Its five findings bound the limiter's trip window (28, 29), the loop's measurement in transient
+with the carrier on (30), a release as fast as the attack (31) and EN_HP raised at the start of
+the break (32). The limiter is planned after the off state and is not built, so they stand open
+with its rows in signoff/pending.

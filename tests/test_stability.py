@@ -117,6 +117,28 @@ def test_s11_between_points_is_interpolated(tmp_path):
     assert figures["s11_db"] == pytest.approx(20 * np.log10(0.3), abs=1e-4)
 
 
+@pytest.mark.parametrize("rising", [True, False])
+def test_s11_band_takes_the_worse_edge(tmp_path, rising):
+    # |S11| runs linearly from 0.1 to 0.9 over the sweep, so the band's worst is at 950 MHz when it
+    # rises and at 850 MHz when it falls, and 900 MHz lies between the two.
+    frequencies = np.linspace(0.1e9, 3e9, 59)
+    slope = (frequencies - 0.1e9) / 2.9e9
+    magnitude = 0.1 + 0.8 * (slope if rising else 1 - slope)
+    figures = figures_of(write_s2p(tmp_path / "band.s2p", magnitude, 3.0, 0.01, 0.2, frequencies=frequencies))
+    edge = 0.1 + 0.8 * ((0.95e9 - 0.1e9) / 2.9e9 if rising else 1 - (0.85e9 - 0.1e9) / 2.9e9)
+    assert figures["s11_band_db"] == pytest.approx(20 * np.log10(edge), abs=1e-4)
+    assert figures["s11_band_db"] > figures["s11_db"]
+
+
+def test_s11_band_between_points_reads_both_edges(tmp_path):
+    # A sweep on a 100 MHz grid has no point inside 850 to 950 MHz but 900 MHz; a dip there must
+    # not hide the edges, read between the points.
+    frequencies = np.linspace(0.1e9, 3e9, 30)
+    magnitude = np.where(np.isclose(frequencies, 0.9e9, rtol=0, atol=1), 0.05, 0.6)
+    figures = figures_of(write_s2p(tmp_path / "dip.s2p", magnitude, 3.0, 0.01, 0.2, frequencies=frequencies))
+    assert figures["s11_band_db"] == pytest.approx(20 * np.log10(0.6 - 0.55 * 0.5), abs=1e-4)
+
+
 def test_nan_fails(tmp_path):
     through = np.full(30, 0.5, dtype=complex)
     through[12] = np.nan
@@ -137,10 +159,11 @@ def test_command_line_names_follow_the_file_order(tmp_path):
     assert forward.returncode == 0 and backward.returncode == 0, forward.stderr + backward.stderr
     assert forward.stdout.splitlines() == [
         "hp_k_min = 2.1250", "hp_k_min_ghz = 0.1000", "hp_delta_max = 0.2500", "hp_s11_db = -200.0000",
-        "lp_k_min = 0.8375", "lp_k_min_ghz = 0.1000", "lp_delta_max = 0.0500", "lp_s11_db = -6.0206"]
+        "hp_s11_band_db = -200.0000", "lp_k_min = 0.8375", "lp_k_min_ghz = 0.1000", "lp_delta_max = 0.0500",
+        "lp_s11_db = -6.0206", "lp_s11_band_db = -6.0206"]
     assert backward.stdout.splitlines()[0] == "hp_k_min = 0.8375"
     assert backward.stdout.splitlines()[3] == "hp_s11_db = -6.0206"
-    assert backward.stdout.splitlines()[4] == "lp_k_min = 2.1250"
+    assert backward.stdout.splitlines()[5] == "lp_k_min = 2.1250"
 
 
 @pytest.mark.parametrize("second", ["absent.s2p", "truncated.s2p", "cut.s2p", "empty.s2p", "garbled.s2p", None])

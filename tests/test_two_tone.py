@@ -60,6 +60,19 @@ def test_cubic_nonlinearity_gives_its_known_imd3(cube):
     assert found["imd3_dbc"] == pytest.approx(expected["imd3_dbc"], abs=0.01)
 
 
+def test_a_later_level_is_read_over_its_own_window_alone():
+    # The deck runs a mode's levels in one transient, so a later level's waveform holds the
+    # earlier levels before its window.
+    steps = np.random.default_rng(5).uniform(15e-12, 25e-12, 40000)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = time[time <= 600e-9]
+    voltage = np.where(time < 330e-9, cubic(time, 0.055, -75.0), cubic(time, 0.063, -75.0))
+    found = two_tone.level_figures(*two_tone.window(time, voltage, 340e-9, 590e-9))
+    expected = cubic_answer(0.063, -75.0)
+    assert found["tone_dbm"] == pytest.approx(expected["tone_dbm"], abs=0.01)
+    assert found["imd3_dbc"] == pytest.approx(expected["imd3_dbc"], abs=0.01)
+
+
 def test_one_volt_tones_are_10_dbm_each():
     time = uneven_time()
     found = two_tone.level_figures(*windowed(time, tones(time, 0.01, 0.01)))

@@ -8,11 +8,11 @@ onto the same output. A self-test sequencer, an output detector and a latched co
 go/no-go test of the off, LP and HP states in production.
 
 ```
-          +-- SPDT HP throw --> driver (2-stack) --> choke --> main (3-stack) --> 60 ohm L-match --+
-RFIN -----+                                                                                      +--> RFOUT
-          +-- SPDT LP throw --> step-up L --> bypass (2-stack) --> L-C-L-C --> S1 (3-stack series) -+     |
-                                                                                |                       |
-                                                                       S2 (2-stack shunt)  detector <---+
+          +-- SPDT HP throw --> series L --> driver (2-stack) --> choke --> main (3-stack) --> L-match --+
+RFIN -----+                                                                                              +--> RFOUT
+          +-- SPDT LP throw --> step-up L --> bypass (2-stack) --> L-C-L-C --> S1 (3-stack series) ------+     |
+                                                                                |                              |
+                                                                       S2 (2-stack shunt)    detector <--------+
 MODE, TEST, CLK, RST_N --> pa_ctrl --> arms and bias enables      comparator (VTHP, VTHN) --> PASS, DONE
 ```
 
@@ -97,14 +97,14 @@ bench, and its main curves.
 | Cell | What it holds |
 |---|---|
 | pa_spdt | input SPDT, one series and one shunt device per throw, local complements |
-| pa_driver | 2-stack driver on VDDM, shunt feedback for a resistive input, bias replica |
+| pa_driver | 2-stack driver on VDDM, shunt feedback and a 150 ohm termination for a resistive input, bias replica |
 | pa_main | 3-stack main stage on VDD (bottom device 0.25 um long), stack gate and Miller caps, bias replica |
 | pa_lpcore | bypass 2-stack on VDDM, S1 series arm (3-stack), S2 shunt arm (2-stack), arm drivers; drawn |
 | pa_bias | constant-gm reference with start-up and power-down; driver leg from a reference copy plus a Vgs/R current; main leg from its own resistor-free self-cascode reference |
 | pa_detector | capacitive tap at RFOUT, source-follower rectifier and matched replica |
-| pa_comparator | two equal input pairs, clocked latch and SR latch |
+| pa_comparator | two equal input pairs, clocked latch whose clock rests while DET_EN is low, SR latch |
 | pa_bypass | parent: pa_lpcore with its input step-up inductor and L-C-L-C network |
-| pa_core | parent: all analog blocks, the chokes, the output match and the stack dividers |
+| pa_core | parent: all analog blocks, the HP input inductor, the chokes, the output match and the stack dividers |
 | pa_chip | parent: pa_core with pa_ctrl co-simulated and a kit buf_2 on every logic output |
 | pa_ctrl | SystemVerilog mode decode with an 8-clock break-before-make, and the self-test sequencer |
 
