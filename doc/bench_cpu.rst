@@ -9,6 +9,12 @@ which at a fixed maximum step is the simulated time over the step. hp_sweep at t
 down while every figure stays within a small tolerance of its old value, and every row, corner,
 sample and fault stays as it was.
 
+The work went in two rounds. The first (Solver settings to Decks that stay over their share) was
+measured before the HP input was matched, so its figures belong to that circuit. The second (The
+chip decks to the end) cut the selftest, the model, hp_stress, bypass_load, two_tone and lp_sweep
+again, each against its own deck of that day run back to back. Where the two differ, the second
+round describes the decks as they are.
+
 Solver settings
 ---------------
 
@@ -22,7 +28,7 @@ evaluation while its terminal voltages move by less than the tolerance, which cu
 time by 30 to 45 %. At the usual reltol of 1e-3 it moved HP P1dB by 0.07 dB (hp_sweep, tt), so
 reltol is halved, and trtol is doubled with it so that the time steps stay as they were (17,057
 time points against 17,022, hp_sweep at tt). The LP runs go without it, because it moved LP P1dB
-by 0.04 dB even at the halved reltol (lp_sweep, tt). two_tone and the model go without it too.
+by 0.04 dB even at the halved reltol (lp_sweep, tt). two_tone goes without it too (the model took it in the second round).
 It moved HP IMD3 by 0.14 dB (two_tone, tt), half its tolerance, for a saving that did not show
 above the machine's noise, and the model's HP P1dB error by 0.05 dB (model, tt). A deck's
 ``.option`` line holds for every run after a ``reset``, so hp_stress sets the usual values back
@@ -34,7 +40,7 @@ Time steps
 The HP sweeps run at 40 ps in place of 25 ps, about 28 points a cycle. At the coarser step the
 small-signal gain reads 0.03 to 0.04 dB higher, while P1dB moves by 0.02 dB or less. LP is more
 sensitive. At 40 ps its gain fell by 0.06 dB (lp_sweep, tt), so lp_sweep runs at 30 ps, where it
-falls by 0.02 dB. hp_stress keeps 25 ps for its LP run,
+falls by 0.02 dB. hp_stress kept 25 ps for its LP run in the first round,
 because there LP P1dB lies between the -15 and -10 dBm steps and moves by about three times any
 change of the small-signal gain.
 
@@ -43,22 +49,22 @@ Step timing
 
 Each step of a sweep starts with a 1 ns ramp, settles and is read over 12 cycles. The first step
 came at 50 ns. The operating point is already the idle state, so the sweeps now start at 10 ns.
-The model keeps 50 ns, because its LP VDDL idle current read 8 uA more over the first 10 ns than
+The model kept 50 ns, because its LP VDDL idle current read 8 uA more over the first 10 ns than
 over 30 to 50 ns (model, tt).
 
 An HP step near P1dB is still creeping up by about 0.001 dB a nanosecond at the end of its 40 ns
 (hp_sweep, tt, read three cycles at a time), and 30 ns steps with 15 ns of settling moved HP P1dB
 by 0.06 dB. The HP steps keep their 40 ns, and only the small-signal steps up to -25 dBm in, which
 settle within 5 ns, are cut to 20 ns with 6 ns of settling. The LP network rings for about 13 ns
-after a step and then drifts by less than 0.001 dB a nanosecond, so every step of lp_sweep is
-30 ns with 15 ns of settling. The model keeps 40 ns in every mode. With LP steps of 30 ns its HP
+after a step and then drifts by less than 0.001 dB a nanosecond, so every step of lp_sweep was
+30 ns with 15 ns of settling. The model kept 40 ns in every mode. With LP steps of 30 ns its HP
 figures moved although its HP runs were unchanged, and the deck took only 6 % less CPU than the
 old one, against 25 % for KLU alone (model, tt). ngspice takes the corners of every source as breakpoints of
 every run, so the LP steps put a second grid of time points into the HP runs.
 
-two_tone settles its LP levels for 100 ns in place of 150 ns. Read over later windows of the old
+two_tone settled its LP levels for 100 ns in place of 150 ns. Read over later windows of the old
 runs, LP IMD3 moved by 0.001 dB or less between 100 and 150 ns of settling (two_tone, tt and
-ss_hot). The HP levels keep their 150 ns.
+ss_hot). The HP levels kept their 150 ns.
 
 CPU
 ---
@@ -266,12 +272,9 @@ took 75 s of ngspice alone (hp_sweep, tt), so every deck takes less on a quiet m
 hp_stress, bypass_load and two_tone take more than a CPU-minute, and the model more than three.
 bias_startup is over its 0.3 CPU-minute only with the command's own work (6.5 s of ngspice
 alone), lp_idle is over it with or without (22 s), and threshold is near it without (18 s, tt).
-bypass_load runs two HP sweeps of 18 steps. Its 1 dB steps from -18 dBm are where sweep.py looks
-for the first 1 dB fall of the gain, so neither sweep was cut. hp_stress runs an HP sweep and an
-LP sweep, and its LP run cannot be shortened or coarsened (see above). In two_tone the HP levels
-need their 150 ns of settling and 250 ns of window at 40 ps, and the deck runs at least two levels
-a mode. The model keeps every sweep at 40 ns a step and 40 ps, with neither bypass nor a shorter
-first step, so it gained only what KLU gives.
+In the first round bypass_load kept two HP sweeps of 18 steps, hp_stress its LP run, two_tone its
+150 ns of settling for every HP level and the model its 40 ns steps in every mode, so the model
+gained only what KLU gives. The second round cut each of them (below).
 
 Before the comparator's clock was gated (next section), lp_idle took about 100 time points a
 clock period, most of them at the clock's edges, where ngspice restarts its step after each
@@ -442,5 +445,222 @@ lead cut to twice its settling time the deck would keep about 45,000 time points
 above three times hp_sweep's CPU: 248 to 258 s against 48 to 61 s for hp_sweep in the same hour,
 about 4.2 to 5.4 times (tt). Three levers were tried and recorded here:
 the pulsed tone, the squared-sine clock, and the trtol and reltol levers of the section above,
-which the detector's accuracy rules out.
+which the detector's accuracy rules out. In the clean-clone CI run at d234b33, with eight runs at
+a time on 8 cores, the selftest took 246 to 386 s a run (294 s at tt) and hp_sweep 54 to 80 s
+(59 s at tt), and the 13 selftest runs took 60.5 of CI's 133 CPU-minutes.
 
+The RF decks, second round
+--------------------------
+
+Each pair below is the deck as it was at 933eeb7 and then the new one, run back to back with
+``signoff sim ... --samples 0`` at a load average of 2 to 3, on the present circuit. The CPU of one
+and the same deck moved by up to 40 % from hour to hour, so ngspice's own counts of time points and
+iterations (``rusage`` in scratch copies that print the same figures) are given beside it. Every
+step of every RF deck now lasts a whole number of 900 MHz cycles: a step 0.35 of a cycle off moved
+HP P1dB by 0.07 dB (model, tt), and LP steps of 28.5 ns moved LP P1dB by 0.24 dB (lp_sweep, tt),
+because the LP network still rings 15 ns after a step and reads differently at each carrier phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - What changed
+     - Iterations at tt, before and after
+     - CPU, before and after
+   * - hp_stress
+     - HP steps of 1 dB from -10 to -3 dBm after the small-signal steps, in place of -18 to 0 dBm;
+       LP run at 30 ps with small-signal steps of 30 ns, ending at -8 dBm; each envelope delayed
+       out of the other mode's run
+     - 119,605 and 55,793
+     - 115.2 and 59.6 s (tt), 111.5 and 54.7 s (ff_cold)
+   * - bypass_load
+     - 1 dB steps from -11 to -3 dBm in place of -18 to -3 dBm, in both sweeps
+     - 124,974 and 79,158
+     - 117.3 and 77.7 s (tt), 123.3 and 68.9 s (ss_hot)
+   * - two_tone
+     - the levels of a mode in one transient, paused at the end of each window with the tone's
+       amplitude changed through a 1 ns RC; the first level settled 120 ns (HP) or 60 ns (LP),
+       a later one 20 or 10 ns from the bias that the last one left
+     - 114,448 and 92,355
+     - 120.7 and 86.9 s (tt), 125.0 and 90.4 s (ss_hot)
+   * - lp_sweep
+     - 35 ps in place of 30 ps, steps of 26 cycles (28.9 ns) from 0 in place of 30 ns from 10 ns
+     - 61,097 and 52,660
+     - transient time 69.4 and 52.4 s (tt); the plain pairs did not resolve the change
+   * - model
+     - one ngspice deck a run, so that no run carries another's breakpoints; LP steps of 26
+       cycles, HP coarse steps of 35 and HP fine steps of 30 cycles (trtol 40); device bypass at
+       reltol 5e-4 in the HP and LP runs; fine runs from 10 ns
+     - 249,686 and 203,474
+     - 276.1 and 170.3 s (tt), 235.7 and 192.8 s (ss_hot), 262.7 and 205.3 s (ff_cold)
+
+hp_stress and bypass_load start their 1 dB steps at least 1.8 dB below the lowest corner's P1dB
+drive (-8.2 dBm, ss_cold). After the jump from the small-signal steps the first three large
+steps read 0.10, 0.04 and 0.013 dB low (tt), so the steps start three below the P1dB of tt and
+the fast corners, and both decks write a line that sweep.py rejects if the first large step has
+already fallen 1 dB. The last step lies 1.2 dB (hp_stress) and 1.1 dB (bypass_load) past ff_hot's
+P1dB drive, and sweep.py fails if the gain never falls 1 dB. In two_tone a later level read IMD3
+within 0.04 dB of the same level read 250 ns on, where the old deck's 150 ns from idle read HP IMD3
+0.045 to 0.063 dB above its settled value (tt, ss_hot). Two levels a mode sufficed at every corner,
+and a run with the first level forced 1.5 dB low took the three-level path (tt).
+
+Every figure stays within the tolerances of the first round at tt and at each deck's hard corner,
+and at the further corners below. At ss_cold, which no row reads from hp_stress, its HP P1dB
+read 0.071 dB lower and its drain swing 9.3 mV lower, because P1dB falls on the second and third
+steps after the jump. bypass_load's delta at ss_cold moved by +0.068 dB (0.066 to 0.134 dB, against
+0.3 dB), within the scatter of that corner: the old deck run at 39.9 ps in place of 40 ps moved the
+same delta by +0.093 dB (bypass_load, ss_cold). In compression each HP step moves by 0.01 to
+0.07 dB with any change of the time grid, and the cause was not found.
+
+.. csv-table::
+   :header: "Deck", "Figure", "tt, before", "tt, after", "Change", "Corner", "Before", "After", "Change"
+
+   hp_stress, gain_db, 24.2350, 24.2350, +0.0000, ff_cold, 25.2293, 25.2293, +0.0000
+   hp_stress, p1db_dbm, 17.1953, 17.1882, -0.0071, ff_cold, 18.2558, 18.2928, +0.0370
+   hp_stress, pin_p1db_dbm, -6.0398, -6.0469, -0.0071, ff_cold, -5.9735, -5.9365, +0.0370
+   hp_stress, stress_pout_dbm, 17.1953, 17.1882, -0.0071, ff_cold, 18.2558, 18.2928, +0.0370
+   hp_stress, stress_pin_dbm, -6.0398, -6.0469, -0.0071, ff_cold, -5.9735, -5.9365, +0.0370
+   hp_stress, vds_peak_v, 1.8577, 1.8564, -0.0013, ff_cold, 2.1280, 2.1297, +0.0017
+   hp_stress, rf_vds_peak_v, 1.8577, 1.8564, -0.0013, ff_cold, 2.1280, 2.1297, +0.0017
+   hp_stress, drain_swing_v, 2.2949, 2.2935, -0.0014, ff_cold, 2.6669, 2.6700, +0.0031
+   hp_stress, switch_vgs_peak_v, 1.8248, 1.8248, +0.0000, ff_cold, 1.9746, 1.9747, +0.0001
+   hp_stress, lp_gain_db, 14.7502, 14.7308, -0.0194, ff_cold, 18.4491, 18.4343, -0.0148
+   hp_stress, lp_p1db_dbm, 2.7278, 2.7490, +0.0212, ff_cold, 2.4684, 2.4570, -0.0114
+   hp_stress, lp_pin_p1db_dbm, -11.0224, -10.9818, +0.0406, ff_cold, -14.9807, -14.9773, +0.0034
+   hp_stress, lp_vds_peak_v, 1.8000, 1.8000, +0.0000, ff_cold, 1.9509, 1.9511, +0.0002
+   hp_stress, lp_rf_vds_peak_v, 1.6695, 1.6698, +0.0003, ff_cold, 1.9296, 1.9259, -0.0037
+   hp_stress, lp_switch_vgs_peak_v, 1.8157, 1.8158, +0.0001, ff_cold, 1.9631, 1.9630, -0.0001
+   hp_stress, gain_db, 24.2350, 24.2350, +0.0000, ff_hot, 22.3416, 22.3416, +0.0000
+   hp_stress, p1db_dbm, 17.1953, 17.1882, -0.0071, ff_hot, 17.1218, 17.1266, +0.0048
+   hp_stress, pin_p1db_dbm, -6.0398, -6.0469, -0.0071, ff_hot, -4.2198, -4.2150, +0.0048
+   hp_stress, stress_pout_dbm, 17.1953, 17.1882, -0.0071, ff_hot, 17.1218, 17.1266, +0.0048
+   hp_stress, stress_pin_dbm, -6.0398, -6.0469, -0.0071, ff_hot, -4.2198, -4.2150, +0.0048
+   hp_stress, vds_peak_v, 1.8577, 1.8564, -0.0013, ff_hot, 2.1537, 2.1536, -0.0001
+   hp_stress, rf_vds_peak_v, 1.8577, 1.8564, -0.0013, ff_hot, 2.1537, 2.1536, -0.0001
+   hp_stress, drain_swing_v, 2.2949, 2.2935, -0.0014, ff_hot, 2.3645, 2.3644, -0.0001
+   hp_stress, switch_vgs_peak_v, 1.8248, 1.8248, +0.0000, ff_hot, 1.9839, 1.9839, +0.0000
+   hp_stress, lp_gain_db, 14.7502, 14.7308, -0.0194, ff_hot, 16.8729, 16.8578, -0.0151
+   hp_stress, lp_p1db_dbm, 2.7278, 2.7490, +0.0212, ff_hot, 2.1108, 2.1027, -0.0081
+   hp_stress, lp_pin_p1db_dbm, -11.0224, -10.9818, +0.0406, ff_hot, -13.7621, -13.7551, +0.0070
+   hp_stress, lp_vds_peak_v, 1.8000, 1.8000, +0.0000, ff_hot, 2.0081, 2.0070, -0.0011
+   hp_stress, lp_rf_vds_peak_v, 1.6695, 1.6698, +0.0003, ff_hot, 1.9591, 1.9544, -0.0047
+   hp_stress, lp_switch_vgs_peak_v, 1.8157, 1.8158, +0.0001, ff_hot, 1.9681, 1.9681, +0.0000
+   hp_stress, gain_db, 24.2350, 24.2350, +0.0000, ss_cold, 26.0172, 26.0172, +0.0000
+   hp_stress, p1db_dbm, 17.1953, 17.1882, -0.0071, ss_cold, 16.8456, 16.7747, -0.0709
+   hp_stress, pin_p1db_dbm, -6.0398, -6.0469, -0.0071, ss_cold, -8.1716, -8.2424, -0.0708
+   hp_stress, stress_pout_dbm, 17.1953, 17.1882, -0.0071, ss_cold, 16.8456, 16.7747, -0.0709
+   hp_stress, stress_pin_dbm, -6.0398, -6.0469, -0.0071, ss_cold, -8.1716, -8.2424, -0.0708
+   hp_stress, vds_peak_v, 1.8577, 1.8564, -0.0013, ss_cold, 1.8878, 1.8818, -0.0060
+   hp_stress, rf_vds_peak_v, 1.8577, 1.8564, -0.0013, ss_cold, 1.8878, 1.8818, -0.0060
+   hp_stress, drain_swing_v, 2.2949, 2.2935, -0.0014, ss_cold, 2.1516, 2.1423, -0.0093
+   hp_stress, switch_vgs_peak_v, 1.8248, 1.8248, +0.0000, ss_cold, 1.6190, 1.6188, -0.0002
+   hp_stress, lp_gain_db, 14.7502, 14.7308, -0.0194, ss_cold, 13.2133, 13.1952, -0.0181
+   hp_stress, lp_p1db_dbm, 2.7278, 2.7490, +0.0212, ss_cold, 2.5498, 2.5565, +0.0067
+   hp_stress, lp_pin_p1db_dbm, -11.0224, -10.9818, +0.0406, ss_cold, -9.6635, -9.6387, +0.0248
+   hp_stress, lp_vds_peak_v, 1.8000, 1.8000, +0.0000, ss_cold, 1.6106, 1.6113, +0.0007
+   hp_stress, lp_rf_vds_peak_v, 1.6695, 1.6698, +0.0003, ss_cold, 1.5819, 1.5828, +0.0009
+   hp_stress, lp_switch_vgs_peak_v, 1.8157, 1.8158, +0.0001, ss_cold, 1.6165, 1.6166, +0.0001
+   bypass_load, p1db_with_dbm, 17.1901, 17.1876, -0.0025, ss_hot, 15.3863, 15.3897, +0.0034
+   bypass_load, p1db_without_dbm, 17.3192, 17.3172, -0.0020, ss_hot, 15.4935, 15.4809, -0.0126
+   bypass_load, p1db_delta_db, 0.1291, 0.1295, +0.0004, ss_hot, 0.1072, 0.0913, -0.0159
+   bypass_load, p1db_with_dbm, 17.1901, 17.1876, -0.0025, ff_cold, 18.2445, 18.2515, +0.0070
+   bypass_load, p1db_without_dbm, 17.3192, 17.3172, -0.0020, ff_cold, 18.4598, 18.4482, -0.0116
+   bypass_load, p1db_delta_db, 0.1291, 0.1295, +0.0004, ff_cold, 0.2153, 0.1967, -0.0186
+   bypass_load, p1db_with_dbm, 17.1901, 17.1876, -0.0025, ss_cold, 16.8509, 16.8002, -0.0507
+   bypass_load, p1db_without_dbm, 17.3192, 17.3172, -0.0020, ss_cold, 16.9166, 16.9337, +0.0171
+   bypass_load, p1db_delta_db, 0.1291, 0.1295, +0.0004, ss_cold, 0.0657, 0.1335, +0.0678
+   bypass_load, p1db_with_dbm, 17.1901, 17.1876, -0.0025, ff_hot, 17.1080, 17.1077, -0.0003
+   bypass_load, p1db_without_dbm, 17.3192, 17.3172, -0.0020, ff_hot, 17.2583, 17.2573, -0.0010
+   bypass_load, p1db_delta_db, 0.1291, 0.1295, +0.0004, ff_hot, 0.1503, 0.1496, -0.0007
+   two_tone, hp_imd3_dbc, -33.1022, -33.1383, -0.0361, ss_hot, -29.9160, -29.9696, -0.0536
+   two_tone, hp_tone_dbm, 5.0000, 5.0000, +0, ss_hot, 5.0000, 5.0000, +0
+   two_tone, hp_bracket_low_dbm, 4.6605, 4.6636, +0.0031, ss_hot, 4.6661, 4.6740, +0.0079
+   two_tone, hp_bracket_high_dbm, 5.2406, 5.2405, -0.0001, ss_hot, 5.2867, 5.2865, -0.0002
+   two_tone, hp_extrapolated_db, 0.0000, 0.0000, +0, ss_hot, 0.0000, 0.0000, +0
+   two_tone, lp_imd3_dbc, -36.8618, -36.8408, +0.0210, ss_hot, -31.2448, -31.2288, +0.0160
+   two_tone, lp_tone_dbm, -5.0000, -5.0000, +0, ss_hot, -5.0000, -5.0000, +0
+   two_tone, lp_bracket_low_dbm, -5.4459, -5.4458, +0.0001, ss_hot, -5.6857, -5.6856, +0.0001
+   two_tone, lp_bracket_high_dbm, -4.7594, -4.7551, +0.0043, ss_hot, -4.8499, -4.8461, +0.0038
+   two_tone, lp_extrapolated_db, 0.0000, 0.0000, +0, ss_hot, 0.0000, 0.0000, +0
+   two_tone, hp_imd3_dbc, , , , ff_cold, -49.4279, -49.4465, -0.0186
+   two_tone, hp_bracket_low_dbm, , , , ff_cold, 4.6894, 4.6901, +0.0007
+   two_tone, hp_bracket_high_dbm, , , , ff_cold, 5.0177, 5.0176, -0.0001
+   two_tone, lp_imd3_dbc, , , , ff_cold, -34.5220, -34.5193, +0.0027
+   two_tone, lp_bracket_low_dbm, , , , ff_cold, -5.5367, -5.5367, +0
+   two_tone, lp_bracket_high_dbm, , , , ff_cold, -4.7847, -4.7837, +0.0010
+   lp_sweep, gain_db, 14.7308, 14.7214, -0.0094, ss_hot, 12.6604, 12.6506, -0.0098
+   lp_sweep, p1db_dbm, 2.9672, 2.9883, +0.0211, ss_hot, 0.6888, 0.6896, +0.0008
+   lp_sweep, pin_p1db_dbm, -10.7636, -10.7331, +0.0305, ss_hot, -10.9716, -10.9610, +0.0106
+   lp_sweep, pae_3dbm_pct, 24.6422, 24.6349, -0.0073, ss_hot, 25.2692, 25.2565, -0.0127
+   lp_sweep, drain_swing_v_p1db, 1.0549, 1.0558, +0.0009, ss_hot, 0.7553, 0.7548, -0.0005
+   model, hp_idle_ma, 8.2705, 8.2699, -0.0006, ss_hot, 7.2376, 7.2384, +0.0008
+   model, lp_idle_ma, 2.7622, 2.7639, +0.0017, ss_hot, 2.4199, 2.42, +0.0001
+   model, off_idle_ua, 321.26, 321.26, +0, ss_hot, 247.37, 247.37, +0
+   model, off_gain_db, -108.28, -108.28, +0, ss_hot, -106.13, -106.13, +0
+   model, hp_ampm_p1db_deg, 6.1123, 5.8424, -0.2699, ss_hot, 9.7948, 9.5641, -0.2307
+   model, lp_ampm_p1db_deg, -0.309, -0.306, +0.003, ss_hot, 0.0455, 0.045, -0.0005
+   model, hp_gain_db, 24.27, 24.267, -0.0024, ss_hot, 23.744, 23.754, +0.0101
+   model, hp_p1db_model_dbm, 17.121, 17.124, +0.0033, ss_hot, 15.329, 15.321, -0.0083
+   model, hp_p1db_transistor_dbm, 17.245, 17.235, -0.0098, ss_hot, 15.475, 15.461, -0.0138
+   model, hp_p1db_error_db, 0.1244, 0.1113, -0.0131, ss_hot, 0.1455, 0.14, -0.0055
+   model, hp_imd3_dbc, -33.187, -33.311, -0.1248, ss_hot, -30.302, -30.346, -0.044
+   model, hp_imd3_pin_dbm, -19.444, -19.446, -0.002, ss_hot, -18.971, -18.974, -0.0022
+   model, lp_gain_db, 14.706, 14.707, +0.0013, ss_hot, 12.639, 12.639, +0.0004
+   model, lp_p1db_model_dbm, 3.1424, 3.1562, +0.0138, ss_hot, 0.8882, 0.8718, -0.0164
+   model, lp_p1db_transistor_dbm, 3.1378, 3.1504, +0.0126, ss_hot, 0.8823, 0.8799, -0.0024
+   model, lp_p1db_error_db, 0.0047, 0.0058, +0.0011, ss_hot, 0.0059, 0.0081, +0.0022
+   model, lp_imd3_dbc, -36.948, -37.011, -0.0628, ss_hot, -31.281, -31.29, -0.0081
+   model, lp_imd3_pin_dbm, -19.302, -19.305, -0.0028, ss_hot, -16.917, -16.91, +0.0073
+
+At ff_cold the model read, before and after: hp_imd3_dbc -49.004 and -48.951, lp_imd3_dbc -34.637
+and -34.778, hp_p1db_error_db 0.0994 and 0.1089, lp_p1db_error_db 0.0105 and 0.0297,
+hp_ampm_p1db_deg -0.308 and -0.565 (model, ff_cold). With tests/faults/main_bias_mirror_tenth.patch
+applied to a copy, the new model deck read hp_imd3_dbc -16.20 dBc (tt) and -16.23 dBc (ss_hot),
+against -16.14 dBc for the old deck (tt), so the fault is still caught.
+
+Levers dropped in the second round:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - What it did (run)
+   * - HP steps from -9 dBm in hp_stress
+     - HP P1dB 0.040 dB lower (hp_stress, tt)
+   * - HP steps of 35 ns read over 8 cycles
+     - p1db_with_dbm +0.070 dB, p1db_delta_db -0.072 dB (bypass_load, ss_hot)
+   * - 50 ps in bypass_load
+     - p1db_with_dbm +0.038 dB (bypass_load, tt)
+   * - trtol 20 in bypass_load
+     - p1db_delta_db -0.064 dB (bypass_load, ff_cold)
+   * - bypass_load steps from -10 dBm
+     - the second step after the jump 0.049 dB low at ss_cold's P1dB (bypass_load, ss_cold)
+   * - Device bypass in two_tone
+     - an irregular error: one HP level's IMD3 0.14 dB lower in one run and 0.01 dB in another,
+       and a settled LP level wandering by 0.1 dB from window to window (two_tone, tt)
+   * - HP and LP at 50 ps in two_tone
+     - HP IMD3 0.50 dB higher (two_tone, ff_cold), LP output 0.039 dB lower (two_tone, tt)
+   * - lp_sweep steps of 25 cycles with 14.2 ns of settling
+     - P1dB 0.058 dB higher (lp_sweep, tt)
+   * - Model: HP small-signal steps of 20 ns
+     - hp_gain_db -0.033 dB (model, ss_hot), two thirds of its tolerance for 2 % of the iterations
+   * - Model: OFF steps of 20 ns, or device bypass in OFF
+     - off_gain_db +0.063 dB, or +3.47 dB (model, tt)
+   * - Model: first step at 10 ns with the idle currents read before it
+     - off_idle_ua +1.0 % (model, ss_hot)
+   * - Model: HP coarse steps of 30 cycles, or trtol 40 in the HP coarse run
+     - hp_imd3_dbc -0.39 dB, or -0.35 dB (model, tt)
+   * - Model: 45 ps in HP
+     - hp_p1db_transistor_dbm -0.045 dB, hp_ampm -0.45 degree (model, tt)
+   * - Model: LP fine steps of 22 cycles
+     - lp_p1db_transistor_dbm +0.058 dB (model, ss_hot)
+   * - Model: device bypass at reltol 1e-3
+     - hp_p1db_transistor_dbm +0.030 dB, hp_ampm -0.20 degree (model, ss_hot)
+
+Three decks stay over their share after this round. two_tone needs two windows of 250 ns a mode
+at 40 ps, 25,000 time points and about 75 s of ngspice before any settling, so it cannot reach a
+CPU-minute without a coarser step, which moved HP IMD3 at ff_cold. bypass_load runs two sweeps of
+410 ns, and every lever that shortened a step or coarsened the grid moved its P1dB past 0.05 dB
+at ss_hot or ff_cold. The model keeps the plan's coarse and fine levels, each read over 12
+cycles at 40 ps, and takes about three quarters of its old CPU, near 3 CPU-minutes at tt and over
+it at ss_hot and ff_cold. Device bypass cut its load time per iteration by only about a tenth.

@@ -398,8 +398,10 @@ bench.
        at tt. Its tone must still cover the OFF dwell of the test from HP and about 400 ns before
        each of five decisions, so it stays over its share at about 4.2 to 5.4 times hp_sweep's CPU
        after three recorded levers (doc/bench_cpu.rst).
-     - CPU of every deck and fault from a clean-clone CI run (README, doc/bench_cpu.rst).
-     - STATUS18
+     - CPU of every deck and fault from a clean-clone CI run (README, doc/bench_cpu.rst). At
+       d234b33 CI took 1,393 s and 133 CPU-minutes on 8 cores, the 13 selftest runs 60.5 of them,
+       and the selftest 294 s at tt against 59 s for hp_sweep.
+     - CI within budget, selftest over its share
    * - 19
      - A second-harmonic trap puts the drain's whole fundamental swing on top of VDD, so the
        worst device at ff_hot would rise from 2.15 V to about 2.35 V.
@@ -435,8 +437,10 @@ bench.
      - The architecture's CPU table gives each deck a share, 148 CPU-minutes in all with the
        planned limiter's rows. The decks were cut as in finding 18, and each fault runs on the
        bench that catches it (hp_sweep, the model, the logic bench and LVS).
-     - CPU of every deck and fault from a clean-clone CI run (README, doc/bench_cpu.rst).
-     - STATUS22
+     - CPU of every deck and fault from a clean-clone CI run (README, doc/bench_cpu.rst): 133
+       CPU-minutes at d234b33, with the selftest, the model, two_tone and bypass_load over their
+       shares and no drawn HP cell yet.
+     - met for now
    * - 23
      - An OFF row on every device can never pass, because the trap and DC-block capacitors and
        the pocket diodes see up to 3.6 V in OFF.
@@ -490,9 +494,12 @@ The findings keep the review's own numbers.
        CPU-minutes a corner.
      - serious
      - The table carries that fault as five model runs, and the model is held to 3 CPU-minutes a
-       run. STATUS26
+       run. One deck a run, whole carrier cycles a step and device bypass took the model from
+       249,686 to 203,474 iterations at tt, and it took 204 to 217 s a corner in CI at d234b33,
+       the fault 129 to 144 s a corner, because its HP gain never compresses and no HP fine
+       sweep runs.
      - CPU of the model and of each fault from a clean-clone CI run (README).
-     - STATUS26B
+     - model over its share
    * - 27
      - A tone gated to short windows would make the OFF decision of the test from HP easier,
        because the hold node would start that dwell without the HP level.

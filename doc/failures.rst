@@ -265,3 +265,23 @@ Peak Vds at the fast corners with the trap
    where the bottom device rests high (hp_stress). Into a mismatched load at the drive for 14 dBm,
    every device stays within 2.2 V up to VSWR 1.5 on the swept grid at both fast corners, and up to
    about 1.8 (ff_cold) and 1.7 (ff_hot) between grid points (load_vswr).
+
+Selftest over its CPU share
+   The selftest took 459 s at tt against 57 s for hp_sweep, because the tester's tone ran through
+   both tests and ngspice took 8 to 20 time points a carrier cycle under it. Three levers were
+   tried. A pulsed tone, on only from the HP state through the OFF decision of the test from HP
+   and for 355 ns before every other decision, took the deck from 93,081 to 58,324 time points.
+   A clock made as a squared sine in place of a pulse source, whose four breakpoints a period each
+   cut the step to a tenth, took it to 51,247. The trtol and reltol levers of the first round cut
+   a quarter of the iterations but moved the detector 5 to 6 % off a run held to 25 ps steps.
+   About 80 % of the remaining time points lie under the tone that the decisions need, so the deck
+   stays at about 4.2 to 5.4 times hp_sweep's CPU against three (selftest and hp_sweep, tt,
+   doc/bench_cpu.rst).
+
+Model, two_tone and bypass_load over their CPU shares
+   The second round took the model from 249,686 to 203,474 iterations at tt, two_tone from
+   114,448 to 92,355 and bypass_load from 124,974 to 79,158, but each still takes more than its
+   share. Every further lever moved a figure past its tolerance: 45 ps or trtol 40 in the model's
+   HP runs moved HP P1dB or IMD3, 50 ps in two_tone moved HP IMD3 by 0.5 dB at ff_cold, and
+   shorter or coarser steps in bypass_load moved its P1dB by 0.04 to 0.07 dB at ss_hot or ff_cold
+   (doc/bench_cpu.rst, the RF decks, second round).

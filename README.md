@@ -18,14 +18,23 @@ MODE, TEST, CLK, RST_N --> pa_ctrl --> arms and bias enables      comparator (VT
 
 ## Results
 
-Every figure below is from one CI run of `signoff run signoff/pa.toml` (and signoff/lpcore.toml
-for lp_core_gain) at the five locked corners, at commit f01aca7. The benches that run pa_core or
-pa_chip simulate the schematic of every block but pa_lpcore, which is Magic's extraction of the
-drawn core with its gate fingers merged. threshold runs the detector and comparator schematics
-alone, lpcore_gain runs the extracted core with its inductors and the bias block, and the model
-rows come from pa_model with tables that the model bench made on the same netlists at each corner.
-A run leaves the whole table in build/signoff/pa/spec/table.md. In that run both configurations
-ended with SIGNOFF PASS, signoff/pending was empty, and all four planted faults were caught.
+Every figure below is from one clean-clone CI run (`.ci/run`, with an empty HOME) at commit
+d234b33, which ran `signoff run` of signoff/lpcore.toml and signoff/pa.toml at the five locked
+corners. The benches that run pa_core or pa_chip simulate the schematic of every block but
+pa_lpcore, which is Magic's extraction of the drawn core with its gate fingers merged. threshold
+runs the detector and comparator schematics alone, lpcore_gain runs the extracted core with its
+inductors and the bias block, and the model rows come from pa_model with tables that the model
+bench made on the same netlists at each corner. A run leaves the whole table in
+build/signoff/pa/spec/table.md. The run ended as follows, with 28 of 30 rows of pa met and every
+planted fault caught (3 of 3 in pa, 1 of 1 in lpcore):
+
+```
+SIGNOFF PASS lpcore: 6 passed; not applicable: lef, rebuilt, goals
+SIGNOFF OPEN pa (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
+
+The two open rows are the project's harmonic rows, hp_h2 and hp_h3, which stand in
+signoff/pending with the reason why the first output match stays.
 
 | Row | Limit | Worst (corner) | Source |
 |---|---|---|---|
@@ -33,25 +42,28 @@ ended with SIGNOFF PASS, signoff/pending was empty, and all four planted faults 
 | function, PASS bits from HP and from off | 3 | 3 (every corner) | schematic, extracted LP core |
 | function_mismatch, 8 samples | 3 | 3 in every sample | schematic, extracted LP core |
 | bias_startup | 2 us or less | 0.57 us (ss_hot) | schematic, extracted LP core |
-| hp_p1db | 14 dBm or more | 15.2 dBm (ss_hot) | schematic, extracted LP core |
+| hp_p1db | 14 dBm or more | 15.4 dBm (ss_hot) | schematic, extracted LP core |
 | hp_vds_peak, at the larger of P1dB and 14 dBm | 2.2 V or less | 2.15 V (ff_hot) | schematic, extracted LP core |
-| hp_pae at 13 dBm | 25 % or more | 27.4 % (ff_hot) | schematic, extracted LP core |
-| hp_bypass_delta | 0.3 dB or less | 0.16 dB (ff_cold) | schematic, extracted LP core |
-| hp_p1db_stretch (stretch, tt) | 17 dBm or more | 17.1 dBm | schematic, extracted LP core |
+| hp_pae at 13 dBm | 25 % or more | 27.6 % (ff_hot) | schematic, extracted LP core |
+| hp_bypass_delta | 0.3 dB or less | 0.20 dB (ff_cold) | schematic, extracted LP core |
+| hp_p1db_stretch (stretch, tt) | 17 dBm or more | 17.2 dBm | schematic, extracted LP core |
 | lp_pae at 3 dBm | 10 % or more | 19.6 % (ff_hot) | extracted LP core |
-| lp_idle (tt) | 3 mA or less | 2.78 mA | extracted LP core |
+| lp_idle (tt) | 3 mA or less | 2.77 mA | extracted LP core |
 | lp_gain_stretch (stretch) | 10 dB or more | 12.7 dB (ss_hot) | extracted LP core |
-| hp_k, hp_delta | K above 1, delta below 1 | 3.41 (ss_cold), 0.55 (ss_hot) | schematic, extracted LP core |
+| hp_k, hp_delta | K above 1, delta below 1 | 3.97 (ss_cold), 0.65 (ff_cold) | schematic, extracted LP core |
 | lp_k, lp_delta | K above 1, delta below 1 | 6.05 (ff_cold), 0.953 (ff_hot) | extracted LP core |
-| hp_imd3, 5 dBm per tone | -28 dBc or less | -30.5 dBc (ss_hot) | model |
+| hp_imd3, 5 dBm per tone | -28 dBc or less | -30.2 dBc (ss_cold) | model |
 | lp_imd3, -5 dBm per tone | -28 dBc or less | -31.3 dBc (ss_hot) | model |
-| model_hp_p1db, model against transistors | 0.5 dB or less | 0.16 dB (ss_hot) | model, schematic |
-| model_lp_p1db, model against transistors | 0.5 dB or less | 0.01 dB (ff_cold, ss_hot) | model, extracted LP core |
+| model_hp_p1db, model against transistors | 0.5 dB or less | 0.14 dB (ss_hot) | model, schematic |
+| model_lp_p1db, model against transistors | 0.5 dB or less | 0.03 dB (ff_cold) | model, extracted LP core |
 | logic_bench, failures | 0 | 0 | RTL and model |
 | logic_reset, unknown outputs | 0 | 0 | RTL |
 | flow_setup, flow_hold, slow and fast, 5 % derate | 0 ns or more | 37.42 ns, 0.21 ns | routed pa_ctrl |
 | flow_route, routing violations | 0 | 0 | routed pa_ctrl |
-| hp_imd3_transistor (project), 5 dBm per tone | -28 dBc or less | -29.9 dBc (ss_hot) | schematic, extracted LP core |
+| hp_s11 (project), HP input return loss at 900 MHz | -10 dB or less | -16.9 dB (ff_hot) | schematic, extracted LP core |
+| hp_h2 (project, pending), second harmonic at 13 dBm | -30 dBc or less | -9.5 dBc (ss_cold), missed | schematic, extracted LP core |
+| hp_h3 (project, pending), third harmonic at 13 dBm | -35 dBc or less | -30.5 dBc (ss_hot), missed | schematic, extracted LP core |
+| hp_imd3_transistor (project), 5 dBm per tone | -28 dBc or less | -30.0 dBc (ss_hot) | schematic, extracted LP core |
 | lp_imd3_transistor (project), -5 dBm per tone | -28 dBc or less | -31.2 dBc (ss_hot) | extracted LP core |
 | hp_idle_mismatch (project, tt), sigma over mean | 0.067 or less | 0.060 | schematic, extracted LP core |
 | arm_overlap (project) | 0 ns | 0 ns (every corner) | schematic, extracted LP core |
@@ -62,35 +74,52 @@ The model's IMD3 against the transistors' (tools/model_gap.py, printed by the sa
 
 | Corner | HP model | HP transistors | HP difference | LP model | LP transistors | LP difference |
 |---|---|---|---|---|---|---|
-| tt | -34.14 dBc | -33.72 dBc | -0.42 dB | -36.95 dBc | -36.86 dBc | -0.09 dB |
-| ss_hot | -30.49 dBc | -29.87 dBc | -0.62 dB | -31.28 dBc | -31.25 dBc | -0.04 dB |
-| ss_cold | -30.87 dBc | -30.59 dBc | -0.28 dB | -36.56 dBc | -36.55 dBc | -0.01 dB |
-| ff_cold | -52.55 dBc | -47.44 dBc | -5.11 dB | -34.64 dBc | -34.52 dBc | -0.12 dB |
-| ff_hot | -42.92 dBc | -40.48 dBc | -2.44 dB | -36.27 dBc | -36.15 dBc | -0.12 dB |
+| tt | -33.31 dBc | -33.14 dBc | -0.17 dB | -37.01 dBc | -36.84 dBc | -0.17 dB |
+| ss_hot | -30.35 dBc | -29.97 dBc | -0.38 dB | -31.29 dBc | -31.23 dBc | -0.06 dB |
+| ss_cold | -30.19 dBc | -30.16 dBc | -0.03 dB | -36.70 dBc | -36.51 dBc | -0.19 dB |
+| ff_cold | -48.95 dBc | -49.45 dBc | +0.50 dB | -34.78 dBc | -34.52 dBc | -0.26 dB |
+| ff_hot | -41.11 dBc | -39.49 dBc | -1.62 dB | -36.26 dBc | -36.15 dBc | -0.11 dB |
 
 The typical figures, from the same run, are these.
 
 | Figure at tt | HP | LP | Bench |
 |---|---|---|---|
-| Small-signal gain | 24.9 dB | 14.8 dB | hp_sweep, lp_sweep |
-| Output P1dB | 17.1 dBm | 2.9 dBm | hp_sweep, lp_sweep |
-| PAE, all supplies | 30.7 % at 13 dBm | 24.7 % at 3 dBm | hp_sweep, lp_sweep |
-| IMD3, 4 MHz spacing, transistors | -33.7 dBc at 5 dBm per tone | -36.9 dBc at -5 dBm per tone | two_tone |
-| Gain deviation at 5 and 11 dBm output | -0.08 dB, 0.15 dB | | hp_sweep |
-| Second and third harmonic at 13 dBm | -9.9 dBc, -35.2 dBc | | hp_sweep |
-| Input return loss at 900 MHz | -8.4 dB | -16.7 dB | sparams |
-| Quiescent current | 4.69 mA (VDD), 3.00 mA (VDDM) | 2.78 mA, all supplies | bias_startup, lp_idle |
+| Small-signal gain | 24.2 dB | 14.7 dB | hp_sweep, lp_sweep |
+| Output P1dB | 17.2 dBm | 3.0 dBm | hp_sweep, lp_sweep |
+| PAE, all supplies | 30.8 % at 13 dBm | 24.6 % at 3 dBm | hp_sweep, lp_sweep |
+| IMD3, 4 MHz spacing, transistors | -33.1 dBc at 5 dBm per tone | -36.8 dBc at -5 dBm per tone | two_tone |
+| Gain deviation at 5 and 11 dBm output | -0.00 dB, 0.32 dB | | hp_sweep |
+| Second and third harmonic at 13 dBm | -9.8 dBc, -36.5 dBc | | hp_sweep |
+| Input return loss at 900 MHz | -19.3 dB | -16.7 dB | sparams |
+| Quiescent current | 4.69 mA (VDD), 3.00 mA (VDDM) | 2.77 mA, all supplies | bias_startup, lp_idle |
 
 The HP output match is a shunt L and series C, so it passes the second harmonic, and the benches
 count the 900 MHz component. The main stack's quiescent current runs from 4.15 mA (ss_cold) to
-5.72 mA (ff_cold) against 4.69 mA at tt (bias_startup, VDD current with the stack
-divider). The bias budget's 20 % is missed at ff_cold by about 2 points (see the design review).
-Its main leg has its own resistor-free reference, so it no longer follows the sheet resistance,
-and HP P1dB holds 14 dBm at the corners that cross the passives against the transistors
+5.72 mA (ff_cold) against 4.69 mA at tt (bias_startup, VDD current with the stack divider). The
+bias budget's 20 % is missed at ff_cold by about 2 points (see the design review). Its main leg
+has its own resistor-free reference, so it no longer follows the sheet resistance, and HP P1dB
+holds 14 dBm at the corners that cross the passives against the transistors
 (doc/crossed_corners.rst).
 
-doc/datasheet.md gives the macro's figures per mode, with each figure's worst corner, source and
-bench, and its main curves.
+The CI run took 1,393 s of wall time and 133 CPU-minutes (7,863 s user and 102 s system) on 8
+cores. Each deck's CPU below is the wall time of its single-threaded runs in that CI, from each
+run folder's first and last file, against the architecture's CPU table.
+
+| Deck or step | Runs | Each run | Sum | Share |
+|---|---|---|---|---|
+| selftest | 5 corners, 8 samples | 246 to 386 s (tt 294 s) | 60.5 min | 39 |
+| model | 5 | 204 to 217 s | 17.5 min | 15 |
+| hp_sweep, lp_sweep, hp_stress, bypass_load, two_tone, tone | 5 (hp_stress 2) | 53 to 80, 54 to 72, 53 to 56, 62 to 77, 79 to 100 and 35 to 39 s | 28.6 min | 30 |
+| threshold, lp_idle, sparams, bias_startup | 5, 1, 5 and 13 | 26 to 36, 11, 2 to 3 and 8 to 14 s | 5.5 min | 10 |
+| flow, logic, reset | 1 each | 178, 1 and 0 s | 3.0 min | 5 |
+| main_bias_mirror_tenth (reruns the model) | 5 | 129 to 144 s | 11.5 min | 15 |
+| main_bias_mirror_tenfold (hp_sweep), test_lost_in_break (logic) | 5 and 1 | 50 to 66 s and 1 s | 4.9 min | 6 |
+| signoff/lpcore.toml: extraction, LVS, lpcore_gain, DRC, its fault | 1, 1, 5, 1, 1 | 4, 4, 31 (all five), 40 and 7 s | 1.4 min | 10 for DRC, LVS and extraction, 12 for the drawn cells' rows |
+
+The selftest takes about 5 times hp_sweep's CPU at tt (294 against 59 s) against 3 in the table,
+and the model about 3.5 CPU-minutes a corner against 3, after the levers that doc/bench_cpu.rst
+records. The whole run stays under 160 CPU-minutes because the drawn cells' configurations and the
+planned limiter do not exist yet.
 
 ## Blocks
 
@@ -138,7 +167,7 @@ the test command prints.
 | Command | What it does |
 |---|---|
 | `make check` | the test command: the older RTL bench, measurement tests, the LP core's layout and extraction, then `signoff run` of signoff/lpcore.toml and signoff/pa.toml, and the model's IMD3 beside the transistors' |
-| `make typ` | gain, output P1dB and PAE of both modes at tt |
+| `make typ` | gain, output P1dB and PAE of both modes at tt, and every row that tt misses |
 | `make layout` | draws pa_lpcore (build/gds), extracts it with Magic and merges its gate fingers (build/extracted) |
 | `make layout-png` | redraws doc/pa_lpcore_layout.png from the GDS |
 | `make rtl` | compiles pa_ctrl for ngspice's d_cosim |
@@ -175,9 +204,9 @@ gate fingers merged by tools/merge_fingers.py, which keeps every extracted capac
 | hp_stress | pa_core in HP at the larger of P1dB and 14 dBm, and in LP at its P1dB | vds_peak_v, rf_vds_peak_v, drain_swing_v, lp_vds_peak_v, switch_vgs_peak_v |
 | bypass_load | pa_core with and without pa_bypass | p1db_delta_db |
 | lp_idle | pa_chip in LP, no RF | current_ma |
-| sparams | pa_core, 0.1 to 3 GHz | hp_k_min, hp_delta_max, lp_k_min, lp_delta_max, hp_s11_db, lp_s11_db |
+| sparams | pa_core, 0.1 to 3 GHz | hp_k_min, hp_delta_max, lp_k_min, lp_delta_max, hp_s11_db, lp_s11_db, and S11's worst from 850 to 950 MHz (hp_s11_band_db, lp_s11_band_db) |
 | bias_startup | pa_core, supplies ramped from 0 in HP, then off and HP | settle_us, the worse of power-up and re-enable; vdd_ma and vddm_ma in HP |
-| selftest | pa_chip, TEST from HP and from off | pass_bits, detector voltages |
+| selftest | pa_chip, TEST from HP and from off, the tester's tone pulsed before each decision | pass_bits, VDET - VREF at the six decisions |
 | threshold | detector and comparator, RF stepped | threshold_error_db |
 | lpcore_gain | pa_bypass with the bias block, between 50 ohm ports (signoff/lpcore.toml) | gain_db, ibias_ua |
 | model | pa_core stepped per mode, then pa_model in Icarus | hp_imd3_dbc, lp_imd3_dbc, hp_p1db_error_db, lp_p1db_error_db, per-mode idle currents, off_gain_db |
