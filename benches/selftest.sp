@@ -68,7 +68,7 @@ let done_from[1] = 7.5u
 let done_to[1] = 12.56u
 let done_rise = vector(2)
 let tone_low = vector(2)
-let lead = 350n
+let tone_ahead = 350n
 let index = 0
 while index < 2
   let in_window = done_high * (time gt done_from[index]) * (time le done_to[index])
@@ -80,12 +80,12 @@ while index < 2
     let decision[0] = hp_time - 50 * clock_period
     let decision[1] = hp_time - 25 * clock_period
     let decision[2] = hp_time
-    let tone_window = (time ge decision[0] - lead) * (time le decision[0] + clock_period)
+    let tone_window = (time ge decision[0] - tone_ahead) * (time le decision[0] + clock_period)
     if index eq 0
       let tone_window = (time ge done_rise[0] - 75 * clock_period) * (time le decision[0] + clock_period)
     end
-    let tone_window = tone_window + (time ge decision[1] - lead) * (time le decision[1] + clock_period)
-    let tone_window = tone_window + (time ge decision[2] - lead) * (time le decision[2] + clock_period)
+    let tone_window = tone_window + (time ge decision[1] - tone_ahead) * (time le decision[1] + clock_period)
+    let tone_window = tone_window + (time ge decision[2] - tone_ahead) * (time le decision[2] + clock_period)
     let tone_low[index] = vecmin(v(envelope) + (1 - tone_window) * tone) lt 0.99 * tone
 
     * detector at the three decisions

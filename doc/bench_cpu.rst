@@ -353,7 +353,7 @@ A production tester may pulse its source, so the selftest now pulses the tone, a
 decision gets easier. For the test from HP the tone stays on from 150 ns before the test through
 the OFF decision, as before, so the hold node starts the OFF dwell from the HP level. Every other
 decision gets the tone from 355 ns before the comparator's latch to 10 ns after the clock that
-takes the decision, and the deck checks every window against DONE. The lead was set from the time
+takes the decision, and the deck checks every window against DONE. The 355 ns were set from the time
 that VDET - VREF takes, once the tone is on, to come within 2 % of the level of a run whose tone is
 on through each test, read at every nanosecond on the same deck and compared instant by instant,
 so that the comparator's kickback ripple of about 2 mV cancels. In OFF the level is a fraction of
@@ -398,10 +398,10 @@ a millivolt, so there the band is 2 % of the threshold step, 0.32 mV.
      - 627.3 against 626.9 mV (+0.06 %)
      - 143 ns
 
-Every decision reads within 0.6 % of the steady tone, and the 355 ns lead is more than twice the
+Every decision reads within 0.6 % of the steady tone, and the 355 ns head start is more than twice the
 longest settling, 160 ns (LP, tt). With the clock as a pulse source the OFF decision of the test
 from OFF took 154 ns (tt), because every clock edge kicked the detector differently while the
-tone came on, so OFF keeps the same lead as LP and HP. A tone that came on 50 ns before the test
+tone came on, so OFF keeps the same head start as LP and HP. A tone that came on 50 ns before the test
 from HP, 100 ns later than before, left the OFF decision within its band but moved the detector by
 more than 0.32 mV for the first microsecond of the OFF dwell (tt and ss_cold), so the tone keeps
 its 150 ns there.
@@ -441,7 +441,7 @@ their steps.
 At ss_cold the same steps took the deck from 90,735 to 48,314 time points. About 80 % of the
 deck's time points now lie under the tone, 12,300 of them in the OFF dwell of the test from HP
 that the tone must cover, and each LP or HP decision takes about 5,600 and 7,400. Even with every
-lead cut to twice its settling time the deck would keep about 45,000 time points, and it stays
+head start cut to twice its settling time the deck would keep about 45,000 time points, and it stays
 above three times hp_sweep's CPU: 248 to 258 s against 48 to 61 s for hp_sweep in the same hour,
 about 4.2 to 5.4 times (tt). Three levers were tried and recorded here:
 the pulsed tone, the squared-sine clock, and the trtol and reltol levers of the section above,

@@ -67,7 +67,7 @@ module pa_ctrl_tb;
     always @(negedge SPDT_HP) hp_fall = $realtime;
     always @(posedge EN_REF) ref_rise = $realtime;
 
-    // Stimulus helpers
+    // Stimulus tasks
     // Inputs move a quarter period after a rising edge, away from the sampling edge.
     task automatic clocks(input int n);
         repeat (n) @(posedge CLK);
