@@ -511,6 +511,13 @@ The findings keep the review's own numbers.
        through each test, and the deck checks every window from DONE.
      - selftest (function and function_mismatch, the six detector levels), doc/bench_cpu.rst.
      - fixed
+   * - 33
+     - The pin and timing tables gave no tester tone or threshold, no shortest TEST pulse, and
+       TEST to DONE from HP without the reference's settling.
+     - minor
+     - Stated in the datasheet and README.
+     - selftest; logic; pa_ctrl RTL.
+     - fixed
 
 The plan then gained a drain swing limiter for load mismatch, read by one fresh reviewer by hand.
 Its five findings bound the limiter's trip window (28, 29), the loop's measurement in transient

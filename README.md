@@ -148,9 +148,9 @@ Inductors are lumped, with a series resistor for Q = 30 at 900 MHz, and live in 
 | VDDL | 1.8 V (1.60 to 1.95 V), bias, detector, comparator, logic, switch gates |
 | RFIN, RFOUT | 50 ohm ports |
 | MODE1, MODE0 | 00 off, 01 LP, 10 HP, 11 off |
-| TEST | a rising edge starts the self-test |
+| TEST | a rising edge starts the self-test: hold TEST low, then high, for one CLK period each (50 ns at 20 MHz) plus the first synchroniser flop's setup and hold, or no CLK edge may see the pulse and no test starts. TEST to DONE takes 3.84 us from HP with MODE 10 held 2 us or more, and up to 5.49 us, the figure from OFF, when raised sooner after OFF (logic bench, RTL) |
 | CLK, RST_N | 20 MHz clock, asynchronous active-low reset |
-| VTHP, VTHN | detector threshold, set by the tester |
+| VTHP, VTHN | detector threshold, set by the tester: the self-test result holds with VTHN at 0.8294 V (the replica follower's output at tt) and VTHP 15.9 mV above it (the tt detector step for -6 dBm at RFOUT) at every corner, and a 900 MHz tone of -8 dBm available at RFIN from 355 ns before the comparator latches each decision until the clock that takes it (selftest bench) |
 | PASS2..0, DONE | self-test result, valid while DONE is high |
 
 ## Building and checking

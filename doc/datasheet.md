@@ -27,10 +27,10 @@ MODE, TEST, CLK, RST_N --> pa_ctrl --> arms and bias enables      comparator (VT
 | VDDL | supply | 1.8 V (1.60 to 1.95 V), bias, detector, comparator, logic and every switch gate |
 | VSS | supply | ground |
 | MODE[1:0] | in | 00 off, 01 LP, 10 HP, 11 off |
-| TEST | in | a rising edge starts the self-test |
+| TEST | in | a rising edge starts the self-test. pa_ctrl samples TEST on rising CLK edges, so a test starts only when one edge sees TEST low and a later one sees it high: hold TEST low, then high, for one CLK period each (50 ns at 20 MHz) plus the setup and hold of its first synchroniser flop (RTL). A shorter pulse can fall between two edges and then starts no test, and DONE does not rise. The logic bench starts its short-pulse test with three clocks high (150 ns) |
 | CLK | in | 20 MHz clock |
 | RST_N | in | asynchronous reset, active low |
-| VTHP, VTHN | analog in | detector threshold, set by the tester at the replica follower's level |
+| VTHP, VTHN | analog in | detector threshold, set by the tester. The self-test result holds with VTHN at 0.8294 V, the replica follower's output at tt, and VTHP 15.9 mV above it, the tt detector step for -6 dBm at RFOUT, both the same at every corner, and with a 900 MHz tone of -8 dBm available at RFIN over each decision (selftest) |
 | PASS[2:0], DONE | out | self-test result (PASS[0] off, PASS[1] LP, PASS[2] HP), valid while DONE is high |
 
 ## Modes
@@ -152,10 +152,14 @@ the channel dividers of both switch arms on VDDL, which conduct while their arms
 | Bias settling | supplies from zero, or re-enable from OFF | 0.42 us | 0.57 us (ss_hot) | 2 us or less | schematic | bias_startup |
 | MODE edge to the new mode's arms | 20 MHz CLK | 0.64 us | | | RTL | logic |
 | Gain after a MODE change | smaller of the two, read 1.6 us (HP) and 1.8 us (LP) after the MODE edge, -25 dBm in | 14.6 dB | 12.6 dB (ss_hot) | 0 dB or more at tt | schematic | tone |
-| Self-test, TEST to DONE | from HP, from OFF | 3.84, 5.49 us | | | RTL | logic |
-| Self-test result | from HP and from OFF, every corner | 3 bits | 3 bits (every corner) | 3 | schematic | selftest |
+| Self-test, TEST to DONE | from HP with MODE 10 held 2 us or more, from OFF; a test raised sooner after OFF waits for the reference's 40 clocks and takes up to the figure from OFF | 3.84, 5.49 us | | | RTL | logic |
+| Self-test result | from HP and from OFF, every corner; a 900 MHz tone of -8 dBm available at RFIN from 355 ns before the comparator latches each decision until the clock that takes it (for the test from HP, on from 25 ns before TEST rises through the OFF decision); VTHN 0.8294 V and VTHP 15.9 mV above it | 3 bits | 3 bits (every corner) | 3 | schematic | selftest |
 | Threshold error | against VTHP - VTHN, RFOUT power | 0.00 dB | 1.25 dB (ff_hot) | within 1.5 dB (stretch) | schematic | threshold |
 | S1 and S2 gates both on | every mode change | 0 ns | 0 ns (every corner) | 0 ns | schematic | tone |
+
+The threshold sits at -6 dBm at RFOUT within 1.25 dB over the corners (threshold), so a tone in the
+linear range fails a good part: at the -25 dBm in of the row of gain after a MODE change, LP gives
+about -10 dBm at RFOUT at tt, and PASS[1] reads 0.
 
 ## Logic and area
 
