@@ -512,11 +512,11 @@ The findings keep the review's own numbers.
      - selftest (function and function_mismatch, the six detector levels), doc/bench_cpu.rst.
      - fixed
    * - 33
-     - The pin and timing tables gave no tester tone or threshold, no shortest TEST pulse, and
-       TEST to DONE from HP without the reference's settling.
+     - Pin and timing tables lacked the tester's tone and threshold, TEST's shortest pulse, and
+       HP's settling before TEST to DONE.
      - minor
-     - Stated in the datasheet and README.
-     - selftest; logic; pa_ctrl RTL.
+     - Stated in datasheet and README.
+     - selftest, logic; pulse and settling read from pa_ctrl, untested.
      - fixed
 
 The plan then gained a drain swing limiter for load mismatch, read by one fresh reviewer by hand.
